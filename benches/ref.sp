@@ -1,0 +1,101 @@
+* solref_vref reference figures
+* ---------------------------------------------------------------------------
+* ref.sp : DC, line and supply rejection figures of solref_vref
+* ---------------------------------------------------------------------------
+
+.param vdd=1.2
+
+vsup vdd 0 {vdd} ac 1
+xdut vdd 0 vref ibias solref_vref
+
+* bias tap load, the input diode of a bias mirror
+xload ibias ibias 0 0 sg13_lv_nmos w=0.3u l=10u
+
+.control
+set num_threads=1
+let vnominal = 1.2
+let vstep = 0.01
+
+* temperature sweep at the corner's supply
+dc temp -40 125 1
+let vr = v(vref)
+let supply = -i(vsup)
+let index27 = 67
+let vref_v = vr[index27]
+let vref_cold_v = vr[0]
+let vref_hot_v = vr[length(vr) - 1]
+let tc_ppm = (vecmax(vr) - vecmin(vr)) / (vref_v * 165) * 1e6
+let idd_ua = vecmax(supply) * 1e6
+set vref_v = "$&vref_v"
+set vref_cold_v = "$&vref_cold_v"
+set vref_hot_v = "$&vref_hot_v"
+set tc_ppm = "$&tc_ppm"
+set idd_ua = "$&idd_ua"
+if length(vr) ne 166
+  echo "Error: the temperature sweep has no point at 27 C"
+end
+
+* supply sweeps at three temperatures
+set line_mv_v = 0
+set vdd_min_v = 0
+set psrr_db = -1000
+foreach celsius -40 27 125
+  option temp = $celsius
+
+  * downward, so the core stays in its on state
+  dc vsup 1.32 0.6 -0.01
+  let vr = v(vref)
+  let points = length(vr)
+  let at_nominal = (1.32 - vnominal) / vstep
+  let reference = vr[at_nominal]
+
+  let slope = 0
+  let index = 0
+  while index < 37
+    let change = abs(vr[index + 1] - vr[index]) / vstep * 1000
+    if change > slope
+      let slope = change
+    end
+    let index = index + 1
+  end
+  if slope > $line_mv_v
+    set line_mv_v = "$&slope"
+  end
+
+  let index = at_nominal
+  let lowest = 1.32 - index * vstep
+  let going = 1
+  while going > 0
+    let index = index + 1
+    if index >= points
+      let going = 0
+    else
+      if abs(vr[index] - reference) > 0.01 * reference
+        let going = 0
+      else
+        let lowest = 1.32 - index * vstep
+      end
+    end
+  end
+  if lowest > $vdd_min_v
+    set vdd_min_v = "$&lowest"
+  end
+
+  ac lin 1 1k 1k
+  let gain_db = vecmax(real(db(v(vref))))
+  if gain_db > $psrr_db
+    set psrr_db = "$&gain_db"
+  end
+end
+
+echo "vref_v = $vref_v"
+echo "vref_cold_v = $vref_cold_v"
+echo "vref_hot_v = $vref_hot_v"
+echo "tc_ppm = $tc_ppm"
+echo "idd_ua = $idd_ua"
+echo "line_mv_v = $line_mv_v"
+echo "vdd_min_v = $vdd_min_v"
+echo "psrr_db = $psrr_db"
+.endc
+
+.end

@@ -1,0 +1,108 @@
+# ---------------------------------------------------------------------------
+# cells.py : Hdl21 generators of the solref cells
+# ---------------------------------------------------------------------------
+
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21.primitives.primitives import CAP_CMIM, LV_NMOS, LV_PMOS, RHIGH
+
+
+# Kit devices
+# ihp-hdl21 writes a bare number as it stands, so every size carries its prefix.
+
+def nmos(w_um, l_um):
+    return LV_NMOS(w=w_um * µ, l=l_um * µ)
+
+
+def pmos(w_um, l_um):
+    return LV_PMOS(w=w_um * µ, l=l_um * µ)
+
+
+def rhigh(w_um, l_um):
+    return RHIGH(w=w_um * µ, l=l_um * µ)
+
+
+def cmim(w_um, l_um):
+    return CAP_CMIM(w=w_um * µ, l=l_um * µ)
+
+
+def stack(module, device, name, drain, gate, source, bulk, count):
+    """Devices in series from source to drain, inner nodes named NAME_1 and up."""
+    nodes = [source] + [module.add(h.Signal(name=f"{name}_{index}")) for index in range(1, count)] + [drain]
+    for index in range(count):
+        module.add(device(d=nodes[index + 1], g=gate, s=nodes[index], b=bulk), name=f"{name}_{index}" if count > 1 else name)
+
+
+def chain(module, device, name, top, bottom, bulk, count):
+    """Resistor segments in series from top to bottom."""
+    nodes = [top] + [module.add(h.Signal(name=f"{name}_{index}")) for index in range(1, count)] + [bottom]
+    for index in range(count):
+        module.add(device(p=nodes[index], n=nodes[index + 1], b=bulk), name=f"{name}_{index}")
+
+
+# ---------------------------------------------------------------------------
+# 1:8 diode pair
+# ---------------------------------------------------------------------------
+
+def pair(sizing):
+    module = h.Module(name="solref_pair")
+    D1, D2, VSS = (module.add(h.Inout(name=name)) for name in ("D1", "D2", "VSS"))
+    unit = nmos(sizing.unit_w_um, sizing.unit_l_um)
+    module.add(unit(d=D1, g=D1, s=VSS, b=VSS), name="m1")
+    for index in range(8):
+        module.add(unit(d=D2, g=D2, s=VSS, b=VSS), name=f"m2_{index}")
+    return module
+
+
+# ---------------------------------------------------------------------------
+# Four-branch PMOS mirror
+# ---------------------------------------------------------------------------
+
+def mirror(sizing):
+    module = h.Module(name="solref_mirror")
+    VDD, VFB = module.add(h.Inout(name="VDD")), module.add(h.Inout(name="VFB"))
+    device = pmos(sizing.mirror_w_um, sizing.mirror_l_um)
+    for branch in range(1, 5):
+        drain = module.add(h.Inout(name=f"D{branch}"))
+        stack(module, device, f"mp{branch}", drain, VFB, VDD, VDD, sizing.mirror_series)
+    return module
+
+
+# ---------------------------------------------------------------------------
+# Whole reference
+# ---------------------------------------------------------------------------
+
+def vref(sizing):
+    module = h.Module(name="solref_vref")
+    VDD, VSS, VREF, IBIAS = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VREF", "IBIAS"))
+    VFB, VA, VB, VC, X, SU = (module.add(h.Signal(name=name)) for name in ("VFB", "VA", "VB", "VC", "X", "SU"))
+
+    # core
+    module.add(mirror(sizing)(VDD=VDD, VFB=VFB, D1=VA, D2=VB, D3=VREF, D4=IBIAS), name="mirror")
+    module.add(pair(sizing)(D1=VA, D2=VC, VSS=VSS), name="pair")
+    segment = rhigh(sizing.resistor_w_um, sizing.segment_l_um)
+    chain(module, segment, "r1", VB, VC, VSS, sizing.r1_segments)
+    chain(module, segment, "r2a", VA, VSS, VSS, sizing.r2_segments)
+    chain(module, segment, "r2b", VB, VSS, VSS, sizing.r2_segments)
+    chain(module, segment, "r4", VREF, VSS, VSS, sizing.r4_segments)
+
+    # amplifier
+    # VB drives the diode side (MN3, MP5) and VA the output side (MN4, MP6).
+    unit = nmos(sizing.unit_w_um, sizing.unit_l_um)
+    for leg in range(sizing.input_parallel):
+        stack(module, unit, f"mn3_{leg}", X, VB, VSS, VSS, sizing.input_series)
+        stack(module, unit, f"mn4_{leg}", VFB, VA, VSS, VSS, sizing.input_series)
+    load = pmos(sizing.mirror_w_um, sizing.mirror_l_um)
+    stack(module, load, "mp5", X, X, VDD, VDD, sizing.mirror_series)
+    stack(module, load, "mp6", VFB, X, VDD, VDD, sizing.mirror_series)
+    module.add(cmim(sizing.cc_w_um, sizing.cc_l_um)(p=VFB, n=VDD), name="cc")
+
+    # start-up
+    stack(module, pmos(sizing.pullup_w_um, sizing.pullup_l_um), "msp", SU, VREF, VDD, VDD, sizing.pullup_series)
+    module.add(nmos(sizing.pulldown_w_um, sizing.pulldown_l_um)(d=SU, g=VREF, s=VSS, b=VSS), name="msn")
+    stack(module, nmos(sizing.switch_w_um, sizing.switch_l_um), "ms1", VFB, SU, VSS, VSS, sizing.switch_series)
+    module.add(nmos(sizing.delay_w_um, sizing.delay_l_um)(d=VSS, g=SU, s=VSS, b=VSS), name="msc")
+    return module
+
+
+GENERATORS = {"solref_pair": pair, "solref_mirror": mirror, "solref_vref": vref}
