@@ -1,0 +1,119 @@
+# ---------------------------------------------------------------------------
+# common.py : shared helpers of the solref layout scripts
+# ---------------------------------------------------------------------------
+
+import os
+import tomllib
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# ---------------------------------------------------------------------------
+# Layers
+# ---------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":   1,
+    "GatPoly": 5,
+    "Cont":    6,
+    "Metal1":  8,
+    "Metal2":  10,
+    "Via1":    19,
+    "Via2":    29,
+    "Metal3":  30,
+    "NWell":   31,
+}
+
+DRAWING = 0
+PIN     = 2
+TEXT    = 25
+
+CUT = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19}
+
+
+# ---------------------------------------------------------------------------
+# Design data
+# ---------------------------------------------------------------------------
+
+def sizing():
+    with open(os.path.join(ROOT, "design", "sizing.toml"), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def microns(value):
+    # IHP's PCells draw a broken device, without any message, for a size off
+    # the 10 nm grid, so refuse such a size here.
+    steps = round(value * 100)
+    if abs(steps - value * 100) > 1e-6:
+        raise ValueError(f"{value} um is not on the 10 nm grid")
+    return f"{steps / 100:.2f}".rstrip("0").rstrip(".") + "u"
+
+
+def snap(value):
+    return round(value * 1000) / 1000
+
+
+# ---------------------------------------------------------------------------
+# Canvas
+# ---------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.variants = {}
+
+    def layer(self, name, purpose=DRAWING):
+        return self.layout.layer(LAYERS[name], purpose)
+
+    def rect(self, name, x1, y1, x2, y2, purpose=DRAWING):
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layer(name, purpose)).insert(box)
+        return box
+
+    def cut(self, name, x, y):
+        half = CUT[name] / 2
+        return self.rect(name, x - half, y - half, x + half, y + half)
+
+    def label(self, metal, x1, y1, x2, y2, text):
+        box = self.rect(metal, x1, y1, x2, y2, PIN)
+        where = db.DTrans(box.center().x, box.center().y)
+        self.top.shapes(self.layer(metal, PIN)).insert(db.DText(text, where))
+        self.top.shapes(self.layer(metal, TEXT)).insert(db.DText(text, where))
+
+    # PCells of the kit's SG13_dev library
+    def device(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"no PCell {kind} in SG13_dev: is KLAYOUT_PATH set to the kit's klayout folder?")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def place(self, cell, x, y, rotation=0):
+        where = db.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+        return self.top.insert(db.DCellInstArray(cell.cell_index(), where))
+
+    def extent(self, cell, name):
+        box = db.DBox()
+        for shape in cell.begin_shapes_rec(self.layer(name)).each():
+            box += shape.shape().dbbox().transformed(shape.dtrans())
+        return box
+
+    def write(self):
+        path = os.path.join(ROOT, "build", "gds", f"{self.name}.gds")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        # Plain cells, so that no reader tries to rebuild the PCells
+        options.write_context_info = False
+        options.gds2_write_timestamps = False
+        self.layout.write(path, options)
+        print(f"wrote {os.path.relpath(path, ROOT)}: {self.top.dbbox()}")
+        return path
