@@ -16,7 +16,7 @@ LAYOUTS      := $(LAID_OUT:%=build/gds/%.gds)
 
 export PDK_ROOT
 
-.PHONY: all venv netlist layout test pytest signoff lock clean
+.PHONY: all venv netlist layout characterise solve test pytest signoff lock clean
 
 all: venv netlist layout
 
@@ -47,6 +47,16 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/common.py design/sizing.toml
 	mkdir -p build/gds
 	$(KLAYOUT) -r $<
+
+# ---------------------------------------------------------------------------
+# Sizing steps, run on purpose only
+# ---------------------------------------------------------------------------
+
+characterise: $(VENV)/done
+	$(VENV_PYTHON) -m solref characterise
+
+solve: $(VENV)/done
+	$(VENV_PYTHON) -m solref solve
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

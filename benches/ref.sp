@@ -11,29 +11,56 @@ xdut vdd 0 vref ibias solref_vref
 * bias tap load, the input diode of a bias mirror
 xload ibias ibias 0 0 sg13_lv_nmos w=0.3u l=10u
 
+* A nodeset near the on state keeps every operating point off the
+* zero-current solution, which the startup bench covers.
+.nodeset v(vref)=0.5 v(xdut.va)=0.22 v(xdut.vb)=0.22
+
 .control
 set num_threads=1
 let vnominal = 1.2
 let vstep = 0.01
 
-* temperature sweep at the corner's supply
-dc temp -40 125 1
+* temperature sweeps outward from 27 C, each point starting from the last
+op
+dc temp 27 125 1
 let vr = v(vref)
 let supply = -i(vsup)
-let index27 = 67
-let vref_v = vr[index27]
-let vref_cold_v = vr[0]
-let vref_hot_v = vr[length(vr) - 1]
-let tc_ppm = (vecmax(vr) - vecmin(vr)) / (vref_v * 165) * 1e6
-let idd_ua = vecmax(supply) * 1e6
-set vref_v = "$&vref_v"
-set vref_cold_v = "$&vref_cold_v"
-set vref_hot_v = "$&vref_hot_v"
-set tc_ppm = "$&tc_ppm"
-set idd_ua = "$&idd_ua"
-if length(vr) ne 166
-  echo "Error: the temperature sweep has no point at 27 C"
+let first = vr[0]
+let last = vr[length(vr) - 1]
+let top = vecmax(vr)
+let bottom = vecmin(vr)
+let current = vecmax(supply) * 1e6
+let points = length(vr)
+set vref_v = "$&first"
+set vref_hot_v = "$&last"
+set highest = "$&top"
+set lowest = "$&bottom"
+set idd_ua = "$&current"
+set points = "$&points"
+
+dc temp 27 -40 -1
+let vr = v(vref)
+let supply = -i(vsup)
+let last = vr[length(vr) - 1]
+let top = vecmax(vr)
+let bottom = vecmin(vr)
+let current = vecmax(supply) * 1e6
+let points = length(vr) + $points
+set vref_cold_v = "$&last"
+if top > $highest
+  set highest = "$&top"
 end
+if bottom < $lowest
+  set lowest = "$&bottom"
+end
+if current > $idd_ua
+  set idd_ua = "$&current"
+end
+if points ne 167
+  echo "Error: the temperature sweeps do not cover -40 to 125 C in 1 C steps"
+end
+let tc = ($highest - $lowest) / ($vref_v * 165) * 1e6
+set tc_ppm = "$&tc"
 
 * supply sweeps at three temperatures
 set line_mv_v = 0

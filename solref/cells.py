@@ -92,15 +92,20 @@ def vref(sizing):
     for leg in range(sizing.input_parallel):
         stack(module, unit, f"mn3_{leg}", X, VB, VSS, VSS, sizing.input_series)
         stack(module, unit, f"mn4_{leg}", VFB, VA, VSS, VSS, sizing.input_series)
-    load = pmos(sizing.mirror_w_um, sizing.mirror_l_um)
-    stack(module, load, "mp5", X, X, VDD, VDD, sizing.mirror_series)
-    stack(module, load, "mp6", VFB, X, VDD, VDD, sizing.mirror_series)
+    load = pmos(sizing.load_w_um, sizing.mirror_l_um)
+    stack(module, load, "mp5", X, X, VDD, VDD, sizing.load_series)
+    stack(module, load, "mp6", VFB, X, VDD, VDD, sizing.load_series)
     module.add(cmim(sizing.cc_w_um, sizing.cc_l_um)(p=VFB, n=VDD), name="cc")
 
     # start-up
     stack(module, pmos(sizing.pullup_w_um, sizing.pullup_l_um), "msp", SU, VREF, VDD, VDD, sizing.pullup_series)
     module.add(nmos(sizing.pulldown_w_um, sizing.pulldown_l_um)(d=SU, g=VREF, s=VSS, b=VSS), name="msn")
-    stack(module, nmos(sizing.switch_w_um, sizing.switch_l_um), "ms1", VFB, SU, VSS, VSS, sizing.switch_series)
+    switch = nmos(sizing.switch_w_um, sizing.switch_l_um)
+    stack(module, switch, "ms1", VFB, SU, VSS, VSS, sizing.switch_series)
+
+    # MS1 leaks out of VFB when hot, so an equal device held off leaks the
+    # same current out of X, and the amplifier sees no difference.
+    stack(module, switch, "msb", X, VSS, VSS, VSS, sizing.switch_series)
     module.add(nmos(sizing.delay_w_um, sizing.delay_l_um)(d=VSS, g=SU, s=VSS, b=VSS), name="msc")
     return module
 

@@ -18,11 +18,13 @@ class SizingError(Exception):
 class Sizing:
     unit_w_um: float = 0.3
     unit_l_um: float = 10.0
-    mirror_w_um: float = 4.0
+    mirror_w_um: float = 8.0
     mirror_l_um: float = 10.0
     mirror_series: int = 2
-    input_parallel: int = 2
-    input_series: int = 2
+    input_parallel: int = 4
+    input_series: int = 4
+    load_w_um: float = 8.0
+    load_series: int = 4
     resistor_w_um: float = 0.5
     segment_l_um: float = 40.0
     r1_segments: int = 34
@@ -30,12 +32,12 @@ class Sizing:
     r4_segments: int = 67
     pullup_w_um: float = 0.15
     pullup_l_um: float = 10.0
-    pullup_series: int = 4
-    pulldown_w_um: float = 0.3
-    pulldown_l_um: float = 10.0
-    switch_w_um: float = 0.3
+    pullup_series: int = 8
+    pulldown_w_um: float = 1.0
+    pulldown_l_um: float = 1.0
+    switch_w_um: float = 0.15
     switch_l_um: float = 10.0
-    switch_series: int = 2
+    switch_series: int = 4
     delay_w_um: float = 5.0
     delay_l_um: float = 5.0
     cc_w_um: float = 40.0
@@ -51,6 +53,8 @@ LAYOUT = [
     ("mirror_pmos", "series", "mirror_series"),
     ("amplifier", "input_parallel", "input_parallel"),
     ("amplifier", "input_series", "input_series"),
+    ("amplifier", "load_w_um", "load_w_um"),
+    ("amplifier", "load_series", "load_series"),
     ("resistor", "w_um", "resistor_w_um"),
     ("resistor", "segment_l_um", "segment_l_um"),
     ("resistor", "r1_segments", "r1_segments"),

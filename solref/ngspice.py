@@ -1,0 +1,125 @@
+# ---------------------------------------------------------------------------
+# ngspice.py : batch ngspice runs and their printed values
+# ---------------------------------------------------------------------------
+
+import concurrent.futures
+import os
+import re
+import subprocess
+from pathlib import Path
+
+MODELS = Path("libs.tech") / "ngspice" / "models"
+OSDI = Path("libs.tech") / "ngspice" / "osdi"
+
+NAME = r"[a-z_@][\w.()\[\]@#:-]*"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+ASSIGNMENT = re.compile(rf"\s*({NAME})\s*=\s*(.*?)\s*$", re.I)
+VALUE = re.compile(rf"({NUMBER})((?:\s+[a-z]+=\s*{NUMBER})*)", re.I)
+
+# ngspice's own memory report, printed after some runs
+REPORT = {"stack"}
+
+ERRORS = [
+    re.compile(r"^\s*(error|fatal)\b(?!\s*=)", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"is not available or has zero length", re.I),
+    re.compile(r"can't evaluate", re.I),
+    re.compile(r"unable to open", re.I),
+    re.compile(r"^\s*\.meas.*failed", re.I),
+]
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_root(kit):
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds the PDKs")
+    root = Path(base) / kit
+    if not (root / MODELS / "cornerMOSlv.lib").is_file():
+        raise SimulationError(f"kit {kit} not found under $PDK_ROOT ({base}): no {MODELS / 'cornerMOSlv.lib'} in {root}")
+    return root
+
+
+def spiceinit(kit):
+    models = sorted((kit_root(kit) / OSDI).glob("*.osdi"))
+    if not models:
+        raise SimulationError(f"kit {kit} has no OSDI models in {kit_root(kit) / OSDI}")
+    lines = [f"osdi '{path}'" for path in models]
+    lines.append("set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, source="ngspice output"):
+    values = {}
+    for line in text.splitlines():
+        for pattern in ERRORS:
+            if pattern.search(line):
+                raise SimulationError(f"{source}: {line.strip()}")
+        match = ASSIGNMENT.fullmatch(line)
+        if not match:
+            continue
+        name = match[1].lower()
+        if name in REPORT:
+            continue
+        number = VALUE.fullmatch(match[2])
+        if not number:
+            raise SimulationError(f"{source}: garbled line {line.strip()!r}")
+        values.setdefault(name, []).append(float(number[1]))
+    return values
+
+
+def run(deck, folder, kit="ihp-sg13g2", timeout=600):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+
+    # Keep stdout and stderr apart while running. ngspice buffers stdout but
+    # not stderr, so a shared file gets notes spliced into printed values.
+    log = folder / "ngspice.out"
+    environment = dict(os.environ, PDK=kit)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, env=environment,
+            stdin=subprocess.DEVNULL, capture_output=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as expired:
+        log.write_bytes((expired.stdout or b"") + (expired.stderr or b""))
+        raise SimulationError(f"{path}: ngspice did not finish within {timeout} s") from None
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: ngspice is not on the PATH") from None
+
+    output = result.stdout.decode(errors="replace")
+    errors = result.stderr.decode(errors="replace")
+    log.write_text(output + errors)
+    parse(errors, str(path))
+    values = parse(output, str(path))
+    if result.returncode != 0:
+        last = [line for line in (output + errors).splitlines() if line.strip()][-1:] or ["no output"]
+        raise SimulationError(f"{path}: ngspice exited with {result.returncode} ({last[0].strip()})")
+    return values
+
+
+def run_many(jobs, workers=None, kit="ihp-sg13g2", timeout=600):
+    jobs = list(jobs)
+    if not jobs:
+        return []
+    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
+
+    # threads suffice because every job waits on its own ngspice process
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [pool.submit(run, deck, folder, kit, timeout) for deck, folder in jobs]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            if future.done() and future.exception():
+                raise future.exception()
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)

@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# predict.py : VREF(T) and box TC from the core equation
+# ---------------------------------------------------------------------------
+
+from . import model
+
+
+def predict(devices, rhigh, sizing, corner):
+    """VREF at every characterised temperature, and the box TC over them."""
+    diodes = model.Diodes(devices, corner.process)
+    values = {celsius: model.operating_point(diodes, rhigh, sizing, corner.res, celsius).vref for celsius in diodes.temperatures}
+    return values, model.box_tc_ppm(values, max(values) - min(values))
