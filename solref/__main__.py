@@ -45,6 +45,11 @@ def characterise_devices(arguments):
     print(f"tt 27 C {devices['currents_a'][middle]:.4g} A: VGS1 {vgs1:.4f} V, VGS8 {vgs8:.4f} V, "
           f"dVGS {1e3 * (vgs1 - vgs8):.2f} mV, gm/Id {typical['gm_id1'][row][middle]:.3f} /V")
     print(f"tt 27 C {devices['weak_current_a']:.4g} A: n {typical['n'][row]:.4f}, I0 {typical['i0_a'][row]:.4g} A")
+    mirror = devices["mirror"]
+    middle = len(mirror["currents_a"]) // 2
+    ratios = mirror["corners"]["tt"]["ratio"][row][middle]
+    shown = ", ".join(f"{ratios[index]:.5f} at {mirror['vsd_v'][index]:.2f} V" for index in (0, len(ratios) // 2, len(ratios) - 1))
+    print(f"tt 27 C {mirror['currents_a'][middle]:.4g} A: mirror Iout/I {shown}")
 
 
 def solve_sizes(arguments):
@@ -53,7 +58,7 @@ def solve_sizes(arguments):
     devices = characterise.load(arguments.devices)
     values = sizing.load(arguments.sizing)
     rhigh = model.read_rhigh(arguments.kit)
-    terms, solved = solve.solve(model.Diodes(devices, "tt"), rhigh, values)
+    terms, solved = solve.solve(model.Diodes(devices, "tt"), rhigh, values, model.Mirror(devices, "tt", values))
     reports = [solve.corner_report(devices, rhigh, solved, corner) for corner in model.read_corners(arguments.limits)]
     text = solve.report_text(terms, solved, reports, rhigh)
     print(text, end="")
@@ -81,6 +86,25 @@ def predict_bench(arguments):
     bench.run(sizing.ROOT)
 
 
+def ramp_study(arguments):
+    from . import ramp
+
+    corners = model.read_corners(arguments.limits)
+    if arguments.corner:
+        corners = [model.find_corner(corners, name) for name in arguments.corner]
+    netlist_path = Path(arguments.netlist)
+    try:
+        netlist_text = netlist_path.read_text()
+    except OSError as error:
+        raise ramp.RampError(f"{netlist_path}: can't be read ({error})") from None
+    rows = ramp.study(corners, characterise.load(arguments.devices), model.read_rhigh(arguments.kit),
+                      sizing.load(arguments.sizing), netlist_text, arguments.work, arguments.kit)
+    text = ramp.report_text(rows)
+    print(text, end="")
+    Path(arguments.report).write_text(text)
+    print(f"wrote {arguments.report}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m solref")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,7 +119,7 @@ def main(argv=None):
     command.add_argument("--output", default=str(sizing.ROOT / "netlist"))
     command.set_defaults(run=netlist)
 
-    command = commands.add_parser("characterise", help="tabulate the unit NMOS diodes over corners and temperature")
+    command = commands.add_parser("characterise", help="tabulate the unit NMOS diodes and the mirror stack over corners and temperature")
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--current", type=float, default=20e-9)
     command.add_argument("--output", default=str(characterise.DEVICES))
@@ -122,6 +146,17 @@ def main(argv=None):
 
     command = commands.add_parser("predict-bench", help="the predict bench, run by signoff")
     command.set_defaults(run=predict_bench)
+
+    command = commands.add_parser("ramp", help="slow supply ramps with amplifier offset against the on state")
+    command.add_argument("--corner", action="append", help="a signoff corner; every corner when left out")
+    command.add_argument("--netlist", default=str(sizing.ROOT / "netlist" / "solref_vref.spice"))
+    command.add_argument("--devices", default=str(characterise.DEVICES))
+    command.add_argument("--sizing", default=str(sizing.SIZING))
+    command.add_argument("--limits", default=str(LIMITS))
+    command.add_argument("--kit", default="ihp-sg13g2")
+    command.add_argument("--work", default=str(sizing.ROOT / "build" / "ramp"))
+    command.add_argument("--report", default=str(sizing.ROOT / "design" / "ramp_report.txt"))
+    command.set_defaults(run=ramp_study)
 
     arguments = parser.parse_args(argv)
     try:

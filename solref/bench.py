@@ -103,7 +103,8 @@ def run(root):
     values = sizing.load(root / "design" / "sizing.toml")
     rhigh = model.read_rhigh()
     predicted, _ = predict.predict(devices, rhigh, values, corner)
-    point = model.operating_point(model.Diodes(devices, corner.process), rhigh, values, corner.res, model.NOMINAL_C)
+    point = model.operating_point(model.Diodes(devices, corner.process), rhigh, values, corner.res, model.NOMINAL_C,
+                                  model.Mirror(devices, corner.process, values), corner.vdd)
     folder = Path(environment("SIGNOFF_DIR")) / "predict"
     simulated = simulate(corner, sorted(predicted), point, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
     error_mv, tc_error = compare(predicted, simulated)

@@ -76,6 +76,7 @@ def vref(sizing):
     module = h.Module(name="solref_vref")
     VDD, VSS, VREF, IBIAS = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VREF", "IBIAS"))
     VFB, VA, VB, VC, X, SU = (module.add(h.Signal(name=name)) for name in ("VFB", "VA", "VB", "VC", "X", "SU"))
+    SENSE, SENSE_N = (module.add(h.Signal(name=name)) for name in ("SENSE", "SENSE_N"))
 
     # core
     module.add(mirror(sizing)(VDD=VDD, VFB=VFB, D1=VA, D2=VB, D3=VREF, D4=IBIAS), name="mirror")
@@ -98,8 +99,19 @@ def vref(sizing):
     module.add(cmim(sizing.cc_w_um, sizing.cc_l_um)(p=VFB, n=VDD), name="cc")
 
     # start-up
-    stack(module, pmos(sizing.pullup_w_um, sizing.pullup_l_um), "msp", SU, VREF, VDD, VDD, sizing.pullup_series)
-    module.add(nmos(sizing.pulldown_w_um, sizing.pulldown_l_um)(d=SU, g=VREF, s=VSS, b=VSS), name="msn")
+    # The sensing stage sees VA through units of the diode, so that it tracks
+    # M1 and lets go only once the amplifier's inputs carry current. Its
+    # pull-up is a long stack held on, and no gate sits on VREF to leak into
+    # it. Two inverters then drive MS1 to the rail, because a gate left a few
+    # millivolts above VSS leaks more than MSB and offsets the amplifier.
+    stack(module, pmos(sizing.pullup_w_um, sizing.pullup_l_um), "msp", SENSE, VSS, VDD, VDD, sizing.pullup_series)
+    for index in range(sizing.pulldown_units):
+        module.add(unit(d=SENSE, g=VA, s=VSS, b=VSS), name=f"msn_{index}")
+    buffer_p, buffer_n = pmos(sizing.buffer_w_um, sizing.buffer_l_um), nmos(sizing.buffer_w_um, sizing.buffer_l_um)
+    module.add(buffer_p(d=SENSE_N, g=SENSE, s=VDD, b=VDD), name="mbp_0")
+    module.add(buffer_n(d=SENSE_N, g=SENSE, s=VSS, b=VSS), name="mbn_0")
+    module.add(buffer_p(d=SU, g=SENSE_N, s=VDD, b=VDD), name="mbp_1")
+    module.add(buffer_n(d=SU, g=SENSE_N, s=VSS, b=VSS), name="mbn_1")
     switch = nmos(sizing.switch_w_um, sizing.switch_l_um)
     stack(module, switch, "ms1", VFB, SU, VSS, VSS, sizing.switch_series)
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# characterise.py : weak-inversion tables of the unit NMOS diodes
+# characterise.py : unit NMOS diode and PMOS mirror tables
 # ---------------------------------------------------------------------------
 
 import json
@@ -26,6 +26,16 @@ KELVIN      = 273.15
 
 TABLES = ("vgs1_v", "vgs8_v", "gm_id1", "gm_id8")
 ROWS = ("n", "i0_a")
+
+# mirror stack grid
+MIRROR_LOW_A   = 10e-9
+MIRROR_HIGH_A  = 400e-9
+MIRROR_POINTS  = 11
+VSD_LOW        = 0.10
+VSD_STEP       = 0.05
+VSD_POINTS     = 25
+MIRROR_SUPPLY  = 1.5
+RATIO_RANGE    = (0.5, 1.5)
 
 
 class CharacteriseError(Exception):
@@ -58,6 +68,15 @@ def micrometres(value):
     return f"{value:g}u"
 
 
+def mirror_currents():
+    step = (MIRROR_HIGH_A / MIRROR_LOW_A) ** (1 / (MIRROR_POINTS - 1))
+    return [significant(MIRROR_LOW_A * step ** index) for index in range(MIRROR_POINTS)]
+
+
+def drain_voltages():
+    return [round(VSD_LOW + VSD_STEP * index, 6) for index in range(VSD_POINTS)]
+
+
 def lib_line(kit, corner):
     return f".lib {ngspice.kit_root(kit) / ngspice.MODELS / 'cornerMOSlv.lib'} mos_{corner}"
 
@@ -68,6 +87,16 @@ def nmos(name, drain, gate, unit):
 
 def probe(instance):
     return f"@n.{instance}.nsg13_lv_nmos[gm]"
+
+
+def pmos_stack(name, drain, gate, source, geometry):
+    """Series PMOS from source to drain, bulk at the source."""
+    width, length, series = geometry
+    nodes = [source] + [f"{name}_{index}" for index in range(1, series)] + [drain]
+    return [
+        f"{name}_{index} {nodes[index + 1]} {gate} {nodes[index]} {source} sg13_lv_pmos w={micrometres(width)} l={micrometres(length)}"
+        for index in range(series)
+    ]
 
 
 # ---------------------------------------------------------------------------
@@ -178,6 +207,95 @@ def simulate(kit, corners, unit, celsius_list, current_list, work, workers=WORKE
 
 
 # ---------------------------------------------------------------------------
+# Mirror decks
+# ---------------------------------------------------------------------------
+
+def mirror_deck(kit, corner, geometry, celsius_list, current, vsd_list):
+    # The copies' gates are driven from a unity buffer on the reference gate.
+    # Shared directly, the gate leakage of every copy comes out of the
+    # reference current and pulls the ratio down, by 0.8 % at ss, 27 C, 10 nA.
+    lines = [
+        f"* solref characterise : PMOS mirror stack output ratio, mos_{corner}, {current:.7g} A",
+        lib_line(kit, corner),
+        "",
+        f"vsup vdd 0 {MIRROR_SUPPLY}",
+        f"iref g 0 {current:.7g}",
+        "ecopy c 0 g 0 1",
+        *pmos_stack("xref", "g", "g", "vdd", geometry),
+        "",
+    ]
+    for step, vsd in enumerate(vsd_list):
+        lines.append(f"vd{step} d{step} 0 {MIRROR_SUPPLY - vsd:.6g}")
+        lines += pmos_stack(f"xout{step}", f"d{step}", "c", "vdd", geometry)
+
+    names = [f"ratio_v{step}" for step in range(len(vsd_list))]
+    lines += [
+        "",
+        ".control",
+        "set numdgt=9",
+        "foreach celsius " + " ".join(str(celsius) for celsius in celsius_list),
+        "  option temp = $celsius",
+        "  op",
+        '  echo "temp_c = $celsius"',
+        f"  let vsg = {MIRROR_SUPPLY} - v(g)",
+        *(f"  let ratio_v{step} = i(vd{step}) / {current:.7g}" for step in range(len(vsd_list))),
+        "  print vsg " + " ".join(names),
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mirror_collect(values, celsius_list, current, vsd_list, where):
+    echoed = values.get("temp_c", [])
+    if echoed != [float(celsius) for celsius in celsius_list]:
+        raise CharacteriseError(f"{where}: ran temperatures {echoed}, expected {list(celsius_list)}")
+
+    def column(name):
+        found = values.get(name, [])
+        if len(found) != len(celsius_list):
+            raise CharacteriseError(f"{where}: {name} has {len(found)} values, expected {len(celsius_list)}")
+        return found
+
+    ratios = []
+    for row, celsius in enumerate(celsius_list):
+        point = f"{where}: {celsius} C, {current:.4g} A"
+        vsg = column("vsg")[row]
+        if not 0 < vsg < MIRROR_SUPPLY:
+            raise CharacteriseError(f"{point}: reference VSG = {vsg:.4g} V is outside 0 to {MIRROR_SUPPLY} V")
+        line = [column(f"ratio_v{step}")[row] for step in range(len(vsd_list))]
+        for vsd, ratio in zip(vsd_list, line):
+            if not RATIO_RANGE[0] < ratio < RATIO_RANGE[1]:
+                raise CharacteriseError(f"{point}, VSD {vsd:g} V: output ratio {ratio:.6g} is outside {RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+        ratios.append(line)
+    return ratios
+
+
+def mirror_jobs(kit, corners, geometry, celsius_list, current_list, vsd_list, work):
+    """One deck per section and current. A deck holding every current took over ten minutes to converge."""
+    work = Path(work)
+    return [
+        (mirror_deck(kit, corner, geometry, celsius_list, current, vsd_list), work / f"mirror_{corner}_{index}")
+        for corner in corners for index, current in enumerate(current_list)
+    ]
+
+
+def mirror_tables(results, corners, celsius_list, current_list, vsd_list, work):
+    """Output ratios by section as [temperature][current][VSD], from results in the order of mirror_jobs."""
+    work = Path(work)
+    results = iter(results)
+    tables = {}
+    for corner in corners:
+        columns = [
+            mirror_collect(next(results), celsius_list, current, vsd_list, str(work / f"mirror_{corner}_{index}" / "deck.sp"))
+            for index, current in enumerate(current_list)
+        ]
+        tables[corner] = [[column[row] for column in columns] for row in range(len(celsius_list))]
+    return tables
+
+
+# ---------------------------------------------------------------------------
 # Slope check from the VGS difference
 # ---------------------------------------------------------------------------
 
@@ -237,6 +355,10 @@ def dumps(devices):
     top = list(devices.items())
     for position, (key, value) in enumerate(top):
         comma = "," if position < len(top) - 1 else ""
+        if key == "mirror":
+            lines += mirror_lines(value, compact)
+            lines[-1] += comma
+            continue
         if key != "corners":
             lines.append(f" {json.dumps(key)}: {compact(value)}{comma}")
             continue
@@ -258,6 +380,28 @@ def dumps(devices):
     return "\n".join(lines) + "\n"
 
 
+def mirror_lines(mirror, compact):
+    """The mirror section with one line per temperature and current."""
+    lines = [' "mirror": {']
+    for key, value in mirror.items():
+        if key != "corners":
+            lines.append(f"  {json.dumps(key)}: {compact(value)},")
+    lines.append('  "corners": {')
+    corners = list(mirror["corners"].items())
+    for place, (corner, data) in enumerate(corners):
+        lines.append(f"   {json.dumps(corner)}: {{")
+        fields = list(data.items())
+        for slot, (field, cube) in enumerate(fields):
+            blocks = []
+            for rows in cube:
+                blocks.append("[" + ",\n      ".join(compact(row) for row in rows) + "]")
+            end = "," if slot < len(fields) - 1 else ""
+            lines.append(f"    {json.dumps(field)}: [\n     " + ",\n     ".join(blocks) + f"]{end}")
+        lines.append("   }" + ("," if place < len(corners) - 1 else ""))
+    lines += ["  }", " }"]
+    return lines
+
+
 def rounded(value):
     if isinstance(value, list):
         return [rounded(item) for item in value]
@@ -272,12 +416,25 @@ def characterise(kit="ihp-sg13g2", current=20e-9, output=DEVICES, work=WORK, siz
     celsius_list = temperatures()
     current_list = currents(current)
 
+    geometry = (values.mirror_w_um, values.mirror_l_um, values.mirror_series)
+    mirror_list = mirror_currents()
+    vsd_list = drain_voltages()
+
     # n and I0 come from an extra point below the grid, because the unit is
     # still in moderate inversion at the grid's lowest current.
     weak = significant(current_list[0] / WEAK_BELOW)
+    work = Path(work)
+    diode_jobs = [(deck(kit, corner, unit, celsius_list, [weak] + current_list), work / corner) for corner in CORNERS]
+    stack_jobs = mirror_jobs(kit, CORNERS, geometry, celsius_list, mirror_list, vsd_list, work)
     start = time.monotonic()
-    tables = simulate(kit, CORNERS, unit, celsius_list, [weak] + current_list, work, workers)
+    results = ngspice.run_many(diode_jobs + stack_jobs, workers=workers, kit=kit)
     elapsed = time.monotonic() - start
+
+    tables = {
+        corner: collect(result, celsius_list, [weak] + current_list, str(work / corner / "deck.sp"))
+        for corner, result in zip(CORNERS, results)
+    }
+    ratios = mirror_tables(results[len(diode_jobs):], CORNERS, celsius_list, mirror_list, vsd_list, work)
 
     corners = {}
     for corner in CORNERS:
@@ -297,6 +454,14 @@ def characterise(kit="ihp-sg13g2", current=20e-9, output=DEVICES, work=WORK, siz
         "temperatures_c": celsius_list,
         "currents_a": current_list,
         "corners": corners,
+        "mirror": {
+            "w_um": geometry[0],
+            "l_um": geometry[1],
+            "series": geometry[2],
+            "currents_a": mirror_list,
+            "vsd_v": vsd_list,
+            "corners": {corner: {"ratio": rounded(ratios[corner])} for corner in CORNERS},
+        },
     }
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -322,6 +487,15 @@ def numbers(path, key, value, length=None):
         if not number(item):
             raise CharacteriseError(f"{path}: {key}[{position}] = {item!r} is not a number")
     return value
+
+
+def ascending(path, key, values):
+    numbers(path, key, values)
+    if not values:
+        raise CharacteriseError(f"{path}: {key} is empty")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise CharacteriseError(f"{path}: {key} is not strictly ascending")
+    return values
 
 
 def field(path, table, key, where=""):
@@ -355,14 +529,8 @@ def load(path=DEVICES):
     if not number(design) or design <= 0:
         raise CharacteriseError(f"{path}: design_current_a = {design!r} is not a positive number")
 
-    celsius_list = field(path, devices, "temperatures_c")
-    current_list = field(path, devices, "currents_a")
-    for key, values in (("temperatures_c", celsius_list), ("currents_a", current_list)):
-        numbers(path, key, values)
-        if not values:
-            raise CharacteriseError(f"{path}: {key} is empty")
-        if any(later <= earlier for earlier, later in zip(values, values[1:])):
-            raise CharacteriseError(f"{path}: {key} is not strictly ascending")
+    celsius_list = ascending(path, "temperatures_c", field(path, devices, "temperatures_c"))
+    current_list = ascending(path, "currents_a", field(path, devices, "currents_a"))
     if current_list[0] <= 0:
         raise CharacteriseError(f"{path}: currents_a must be positive")
 
@@ -378,4 +546,43 @@ def load(path=DEVICES):
                 numbers(path, f"corners.{corner}.{key}[{row}]", values, len(current_list))
         for key in ROWS:
             numbers(path, f"corners.{corner}.{key}", field(path, data, key, f"corners.{corner}."), len(celsius_list))
+    load_mirror(path, field(path, devices, "mirror"), len(celsius_list))
     return devices
+
+
+def load_mirror(path, mirror, temperature_count):
+    for key in ("w_um", "l_um"):
+        value = field(path, mirror, key, "mirror.")
+        if not number(value) or value <= 0:
+            raise CharacteriseError(f"{path}: mirror.{key} = {value!r} is not a positive number")
+    series = field(path, mirror, "series", "mirror.")
+    if not isinstance(series, int) or isinstance(series, bool) or series < 1:
+        raise CharacteriseError(f"{path}: mirror.series = {series!r} is not a positive whole number")
+
+    # quadratic interpolation needs three points on each axis
+    grids = {}
+    for key in ("currents_a", "vsd_v"):
+        values = ascending(path, f"mirror.{key}", field(path, mirror, key, "mirror."))
+        if len(values) < 3:
+            raise CharacteriseError(f"{path}: mirror.{key} has {len(values)} values, at least 3 are needed")
+        if values[0] <= 0:
+            raise CharacteriseError(f"{path}: mirror.{key} must be positive")
+        grids[key] = values
+
+    corners = field(path, mirror, "corners", "mirror.")
+    for corner in CORNERS:
+        where = f"mirror.corners.{corner}"
+        cube = field(path, field(path, corners, corner, "mirror.corners."), "ratio", f"{where}.")
+        if not isinstance(cube, list) or len(cube) != temperature_count:
+            count = len(cube) if isinstance(cube, list) else "no"
+            raise CharacteriseError(f"{path}: {where}.ratio has {count} rows, expected {temperature_count}")
+        for row, rows in enumerate(cube):
+            if not isinstance(rows, list) or len(rows) != len(grids["currents_a"]):
+                count = len(rows) if isinstance(rows, list) else "no"
+                raise CharacteriseError(f"{path}: {where}.ratio[{row}] has {count} rows, expected {len(grids['currents_a'])}")
+            for index, values in enumerate(rows):
+                key = f"{where}.ratio[{row}][{index}]"
+                numbers(path, key, values, len(grids["vsd_v"]))
+                for position, value in enumerate(values):
+                    if value <= 0:
+                        raise CharacteriseError(f"{path}: {key}[{position}] = {value!r} is not positive")

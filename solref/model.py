@@ -126,6 +126,27 @@ def find_corner(corners, name):
 # Diode tables
 # ---------------------------------------------------------------------------
 
+def quadratic(grid, values, position):
+    """Lagrange interpolation between the three grid points nearest to position."""
+    middle = min(max(1, min(range(len(grid)), key=lambda index: abs(grid[index] - position))), len(grid) - 2)
+    points = range(middle - 1, middle + 2)
+    total = 0.0
+    for index in points:
+        weight = 1.0
+        for other in points:
+            if other != index:
+                weight *= (position - grid[other]) / (grid[index] - grid[other])
+        total += weight * values[index]
+    return total
+
+
+def grid_row(temperatures, celsius):
+    for index, temperature in enumerate(temperatures):
+        if abs(temperature - celsius) < 1e-6:
+            return index
+    raise ModelError(f"{celsius:g} C is not on the characterised temperature grid")
+
+
 class Diodes:
     """Diode voltages of the 1x and 8x units of one MOS section, over temperature and current."""
 
@@ -137,10 +158,7 @@ class Diodes:
         self.table = devices["corners"][section]
 
     def row(self, celsius):
-        for index, temperature in enumerate(self.temperatures):
-            if abs(temperature - celsius) < 1e-6:
-                return index
-        raise ModelError(f"{celsius:g} C is not on the characterised temperature grid")
+        return grid_row(self.temperatures, celsius)
 
     def voltage(self, key, celsius, current):
         """Quadratic interpolation in ln(current) between the three nearest grid points."""
@@ -150,17 +168,7 @@ class Diodes:
         if not self.logs[0] - 1e-9 <= position <= self.logs[-1] + 1e-9:
             low, high = math.exp(self.logs[0]), math.exp(self.logs[-1])
             raise ModelError(f"diode current {current:.3g} A at {celsius:g} C is outside the characterised {low:.3g} to {high:.3g} A")
-        values = self.table[key][self.row(celsius)]
-        middle = min(max(1, min(range(len(self.logs)), key=lambda index: abs(self.logs[index] - position))), len(self.logs) - 2)
-        points = range(middle - 1, middle + 2)
-        total = 0.0
-        for index in points:
-            weight = 1.0
-            for other in points:
-                if other != index:
-                    weight *= (position - self.logs[other]) / (self.logs[index] - self.logs[other])
-            total += weight * values[index]
-        return total
+        return quadratic(self.logs, self.table[key][self.row(celsius)], position)
 
     def vgs1(self, celsius, current):
         return self.voltage("vgs1_v", celsius, current)
@@ -176,6 +184,63 @@ class Diodes:
 
 
 # ---------------------------------------------------------------------------
+# Mirror output ratio
+# ---------------------------------------------------------------------------
+
+class Mirror:
+    """Output ratio Iout/I of the PMOS mirror stack of one MOS section, over temperature, current and VSD."""
+
+    def __init__(self, devices, section, sizing):
+        if "mirror" not in devices:
+            raise ModelError("devices.json has no mirror section; run python -m solref characterise")
+        mirror = devices["mirror"]
+        if section not in mirror["corners"]:
+            raise ModelError(f"devices.json has no mirror table for MOS section {section!r}")
+        table = (mirror["w_um"], mirror["l_um"], mirror["series"])
+        wanted = (sizing.mirror_w_um, sizing.mirror_l_um, sizing.mirror_series)
+        if not all(math.isclose(first, second) for first, second in zip(table, wanted)):
+            raise ModelError(f"devices.json has the mirror stack W {table[0]} um, L {table[1]} um, {table[2]} in series, "
+                             f"but the sizing has {wanted[0]} um, {wanted[1]} um, {wanted[2]}; run python -m solref characterise")
+        self.temperatures = list(devices["temperatures_c"])
+        self.logs = [math.log(current) for current in mirror["currents_a"]]
+        self.drains = list(mirror["vsd_v"])
+        self.table = mirror["corners"][section]["ratio"]
+
+    def ratio(self, celsius, current, vsd):
+        """Quadratic interpolation in VSD, then in ln(current), at a grid temperature."""
+        if current <= 0:
+            raise ModelError(f"mirror current {current:.3g} A at {celsius:g} C is not positive")
+        position = math.log(current)
+        if not self.logs[0] - 1e-9 <= position <= self.logs[-1] + 1e-9:
+            low, high = math.exp(self.logs[0]), math.exp(self.logs[-1])
+            raise ModelError(f"mirror current {current:.3g} A at {celsius:g} C is outside the characterised {low:.3g} to {high:.3g} A")
+        if not self.drains[0] - 1e-9 <= vsd <= self.drains[-1] + 1e-9:
+            raise ModelError(f"mirror VSD {vsd:.4f} V at {celsius:g} C is outside the characterised "
+                             f"{self.drains[0]:.3f} to {self.drains[-1]:.3f} V")
+        rows = self.table[grid_row(self.temperatures, celsius)]
+        return quadratic(self.logs, [quadratic(self.drains, line, vsd) for line in rows], position)
+
+
+FIXED_POINT_STEPS = 16
+FIXED_POINT_LIMIT = 1e-9
+
+
+def mirror_ratio(mirror, celsius, current, vdd, vgs1, r4):
+    """I3/I1 of the mirror, with branch 1 at VSD = VDD - VGS1 and branch 3 at VSD = VDD - VREF."""
+    reference = mirror.ratio(celsius, current, vdd - vgs1)
+
+    # VREF = R4·I3 sets VSD3, so I3 is iterated from I1. The loop gain is
+    # VREF times the relative slope of the ratio, a few percent at most.
+    ratio, last = 1.0, math.inf
+    for _ in range(FIXED_POINT_STEPS):
+        last, ratio = ratio, mirror.ratio(celsius, current, vdd - current * ratio * r4) / reference
+    if abs(ratio - last) > FIXED_POINT_LIMIT:
+        raise ModelError(f"the mirror ratio at {celsius:g} C and VDD {vdd:g} V did not settle in {FIXED_POINT_STEPS} steps "
+                         f"({last:.9f} then {ratio:.9f})")
+    return ratio
+
+
+# ---------------------------------------------------------------------------
 # Core equation
 # ---------------------------------------------------------------------------
 
@@ -188,6 +253,7 @@ class Point:
     r1: float
     r2: float
     r4: float
+    mirror_ratio: float = 1.0
 
     @property
     def delta(self):
@@ -198,8 +264,12 @@ class Point:
         return branch_current(self.vgs1, self.delta, self.r1, self.r2)
 
     @property
+    def output_current(self):
+        return self.branch_current * self.mirror_ratio
+
+    @property
     def vref(self):
-        return self.branch_current * self.r4
+        return self.output_current * self.r4
 
 
 def branch_current(vgs1, delta, r1, r2):
@@ -227,11 +297,17 @@ def diode_current(diodes, celsius, r1):
     return math.sqrt(low * high)
 
 
-def operating_point(diodes, rhigh, sizing, res_corner, celsius):
+def operating_point(diodes, rhigh, sizing, res_corner, celsius, mirror=None, vdd=None):
+    """The core at one temperature. Without a mirror table the three branches carry equal currents."""
     segment = rhigh.segment(res_corner, celsius, sizing.resistor_w_um, sizing.segment_l_um)
     r1, r2, r4 = (segment * count for count in (sizing.r1_segments, sizing.r2_segments, sizing.r4_segments))
     current = diode_current(diodes, celsius, r1)
-    return Point(celsius, current, diodes.vgs1(celsius, current), diodes.vgs8(celsius, current), r1, r2, r4)
+    point = Point(celsius, current, diodes.vgs1(celsius, current), diodes.vgs8(celsius, current), r1, r2, r4)
+    if mirror is None:
+        return point
+    if vdd is None:
+        raise ModelError("the mirror ratio needs the corner's VDD")
+    return dataclasses.replace(point, mirror_ratio=mirror_ratio(mirror, celsius, point.branch_current, vdd, point.vgs1, r4))
 
 
 def box_tc_ppm(values, span_c):

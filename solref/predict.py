@@ -8,5 +8,9 @@ from . import model
 def predict(devices, rhigh, sizing, corner):
     """VREF at every characterised temperature, and the box TC over them."""
     diodes = model.Diodes(devices, corner.process)
-    values = {celsius: model.operating_point(diodes, rhigh, sizing, corner.res, celsius).vref for celsius in diodes.temperatures}
+    mirror = model.Mirror(devices, corner.process, sizing)
+    values = {
+        celsius: model.operating_point(diodes, rhigh, sizing, corner.res, celsius, mirror, corner.vdd).vref
+        for celsius in diodes.temperatures
+    }
     return values, model.box_tc_ppm(values, max(values) - min(values))

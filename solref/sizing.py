@@ -23,8 +23,8 @@ class Sizing:
     mirror_series: int = 2
     input_parallel: int = 4
     input_series: int = 4
-    load_w_um: float = 8.0
-    load_series: int = 4
+    load_w_um: float = 7.0
+    load_series: int = 3
     resistor_w_um: float = 0.5
     segment_l_um: float = 40.0
     r1_segments: int = 34
@@ -32,9 +32,10 @@ class Sizing:
     r4_segments: int = 67
     pullup_w_um: float = 0.15
     pullup_l_um: float = 10.0
-    pullup_series: int = 8
-    pulldown_w_um: float = 1.0
-    pulldown_l_um: float = 1.0
+    pullup_series: int = 16
+    pulldown_units: int = 8
+    buffer_w_um: float = 0.15
+    buffer_l_um: float = 2.0
     switch_w_um: float = 0.15
     switch_l_um: float = 10.0
     switch_series: int = 4
@@ -63,8 +64,9 @@ LAYOUT = [
     ("startup", "pullup_w_um", "pullup_w_um"),
     ("startup", "pullup_l_um", "pullup_l_um"),
     ("startup", "pullup_series", "pullup_series"),
-    ("startup", "pulldown_w_um", "pulldown_w_um"),
-    ("startup", "pulldown_l_um", "pulldown_l_um"),
+    ("startup", "pulldown_units", "pulldown_units"),
+    ("startup", "buffer_w_um", "buffer_w_um"),
+    ("startup", "buffer_l_um", "buffer_l_um"),
     ("startup", "switch_w_um", "switch_w_um"),
     ("startup", "switch_l_um", "switch_l_um"),
     ("startup", "switch_series", "switch_series"),

@@ -13,6 +13,7 @@ STARTUP_BUDGET_A = 60e-9
 HEADROOM_MARGIN_V = 0.050
 LOW = SLOPE_LOW_C = 40.0
 HIGH = SLOPE_HIGH_C = 45.0
+LEVEL_VDD = 1.2
 
 
 class SolveError(model.ModelError):
@@ -26,6 +27,7 @@ class Terms:
     vgs1_slope: float      # V per C
     delta_slope: float     # V per C
     ratio: float           # R2/R1 for zero slope
+    mirror_slope: float = 0.0  # I3/I1, relative per C
 
 
 @dataclasses.dataclass(frozen=True)
@@ -40,12 +42,25 @@ class CornerReport:
     headroom_min: float
 
 
-def slopes(diodes, rhigh, sizing, res_corner="typ"):
-    """dVGS1/dT and dΔVGS/dT at the slope point, each at the diode current of its temperature."""
-    low = model.operating_point(diodes, rhigh, sizing, res_corner, SLOPE_LOW_C)
-    high = model.operating_point(diodes, rhigh, sizing, res_corner, SLOPE_HIGH_C)
+def slope_points(diodes, rhigh, sizing, res_corner="typ", mirror=None, vdd=None):
+    return tuple(model.operating_point(diodes, rhigh, sizing, res_corner, celsius, mirror, vdd) for celsius in (SLOPE_LOW_C, SLOPE_HIGH_C))
+
+
+def mirror_slope(low, high):
+    return (math.log(high.mirror_ratio) - math.log(low.mirror_ratio)) / (SLOPE_HIGH_C - SLOPE_LOW_C)
+
+
+def slopes(diodes, rhigh, sizing, res_corner="typ", mirror=None, vdd=None):
+    """dVGS1/dT and dΔVGS/dT at the slope point, each at the diode current of its temperature.
+
+    VREF scales with the mirror's I3/I1, so with a mirror table each slope also
+    carries its own level times the relative slope of that ratio.
+    """
+    low, high = slope_points(diodes, rhigh, sizing, res_corner, mirror, vdd)
     span = SLOPE_HIGH_C - SLOPE_LOW_C
-    return (high.vgs1 - low.vgs1) / span, (high.delta - low.delta) / span
+    relative = mirror_slope(low, high)
+    return ((high.vgs1 - low.vgs1) / span + relative * (low.vgs1 + high.vgs1) / 2,
+            (high.delta - low.delta) / span + relative * (low.delta + high.delta) / 2)
 
 
 def zero_slope(vgs1_slope, delta_slope):
@@ -58,13 +73,23 @@ def zero_slope(vgs1_slope, delta_slope):
     return Terms(ctat, ptat, vgs1_slope, delta_slope, -vgs1_slope / delta_slope)
 
 
-def solve(diodes, rhigh, sizing):
-    terms = zero_slope(*slopes(diodes, rhigh, sizing))
+def solve(diodes, rhigh, sizing, mirror=None):
+    """R2 for zero slope and R4 for the target level, at tt, typical rhigh and, with a mirror table, VDD 1.2 V."""
+    vdd = None if mirror is None else LEVEL_VDD
+    terms = zero_slope(*slopes(diodes, rhigh, sizing, "typ", mirror, vdd))
+    terms = dataclasses.replace(terms, mirror_slope=mirror_slope(*slope_points(diodes, rhigh, sizing, "typ", mirror, vdd)))
     r2_segments = max(1, round(terms.ratio * sizing.r1_segments))
     trial = dataclasses.replace(sizing, r2_segments=r2_segments)
+
+    # I3/I1 is taken with VREF at the target, which R4 is solved for, so the
+    # incoming R4 does not matter.
     point = model.operating_point(diodes, rhigh, trial, "typ", model.NOMINAL_C)
+    ratio = 1.0
+    if mirror is not None:
+        ratio = (mirror.ratio(model.NOMINAL_C, point.branch_current, vdd - TARGET_V)
+                 / mirror.ratio(model.NOMINAL_C, point.branch_current, vdd - point.vgs1))
     segment = rhigh.segment("typ", model.NOMINAL_C, sizing.resistor_w_um, sizing.segment_l_um)
-    r4_segments = max(1, round(TARGET_V / (point.branch_current * segment)))
+    r4_segments = max(1, round(TARGET_V / (point.branch_current * ratio * segment)))
     return terms, dataclasses.replace(trial, r4_segments=r4_segments)
 
 
@@ -74,7 +99,11 @@ def solve(diodes, rhigh, sizing):
 
 def corner_report(devices, rhigh, sizing, corner):
     diodes = model.Diodes(devices, corner.process)
-    points = {celsius: model.operating_point(diodes, rhigh, sizing, corner.res, celsius) for celsius in diodes.temperatures}
+    mirror = model.Mirror(devices, corner.process, sizing)
+    points = {
+        celsius: model.operating_point(diodes, rhigh, sizing, corner.res, celsius, mirror, corner.vdd)
+        for celsius in diodes.temperatures
+    }
     values = {celsius: point.vref for celsius, point in points.items()}
     hot, cold = points[max(points)], points[min(points)]
     slope_factor = devices["corners"][corner.process]["n"][diodes.row(cold.celsius)]
@@ -113,6 +142,7 @@ def report_text(terms, sizing, reports, rhigh):
         f"{'CTAT' if terms.vgs1_slope < 0 else 'PTAT'} term",
         f"  dVGS slope      {terms.delta_slope * 1e3:+.4f} mV/C, so {terms.ptat if terms.delta_slope > 0 else terms.ctat} is the "
         f"{'PTAT' if terms.delta_slope > 0 else 'CTAT'} term",
+        f"  I3/I1 slope     {terms.mirror_slope * 1e6:+.2f} ppm/C at VDD {LEVEL_VDD} V, in both slopes above",
         f"  R2/R1           {terms.ratio:.4f} for zero slope",
         "",
         f"Resistors in segments of {segment / 1e3:.2f} kOhm at 27 C (typ).",
@@ -132,6 +162,7 @@ def report_text(terms, sizing, reports, rhigh):
     lines += ["",
               f"Worst box TC {highest.tc_ppm:.1f} ppm/C at {highest.name}.",
               f"Least VGS2 margin {(lowest.vgs2_hot - lowest.four_vt_hot) * 1e3:+.1f} mV over 4·VT at {lowest.name}.",
+              "VREF includes the mirror's I3/I1 at the corner's VDD.",
               "Supply current counts four mirror branches, two amplifier branches at the diode current and 60 nA of start-up.",
               "Headroom is the corner's VDD less the higher of VREF and VB, less 4·VT, least over -40 to 125 C."]
     return "\n".join(lines) + "\n"

@@ -18,6 +18,10 @@ FAULTS = [
     ("text_value.json",       "corners.ff.gm_id1[0][1]"),
     ("not_finite.json",       "corners.ss.n[1]"),
     ("descending.json",       "currents_a is not strictly ascending"),
+    ("missing_mirror.json",        "missing key mirror"),
+    ("mirror_missing_corner.json", "missing key mirror.corners.fs"),
+    ("mirror_short_row.json",      "mirror.corners.ss.ratio[1][2] has 2 values, expected 3"),
+    ("mirror_text_value.json",     "mirror.corners.sf.ratio[0][1][2] = '1.0042' is not a number"),
 ]
 
 
@@ -63,6 +67,45 @@ def test_agree_rejects_negative_slope():
 
 
 # ---------------------------------------------------------------------------
+# Mirror ratio against a separate simulation
+# ---------------------------------------------------------------------------
+
+def stack_run(folder, section, celsius, geometry, sources, gate, result):
+    width, length, series = geometry
+    models = ngspice.kit_root(KIT) / ngspice.MODELS / "cornerMOSlv.lib"
+    nodes = ["top"] + [f"inner{index}" for index in range(1, series)] + ["bottom"]
+    lines = [f"* PMOS mirror stack, mos_{section}", f".lib {models} mos_{section}", "vdd top 0 1.2", *sources]
+    lines += [f"xm{index} {nodes[index + 1]} {gate} {nodes[index]} top sg13_lv_pmos w={width:g}u l={length:g}u" for index in range(series)]
+    lines += [".control", "set numdgt=9", f"option temp = {celsius}", "op", f"let {result}", f"print {result.split()[0]}", ".endc", ".end"]
+    return ngspice.run("\n".join(lines) + "\n", folder)[result.split()[0]][0]
+
+
+def separate_ratio(folder, section, celsius, geometry, current, vsd):
+    """The stack as a diode at the current, then with its gate at that VSG from a source and its drain at VSD."""
+    vsg = stack_run(folder / "diode", section, celsius, geometry, [f"ibias bottom 0 {current:.7g}"], "bottom", "vsg = 1.2 - v(bottom)")
+    drawn = stack_run(folder / "copy", section, celsius, geometry, [f"vgate control 0 {1.2 - vsg:.9f}", f"vdrain bottom 0 {1.2 - vsd:.6g}"],
+                      "control", "drawn = i(vdrain)")
+    return drawn / current
+
+
+@pytest.mark.parametrize("section, celsius, current_index, vsd_index", [("ss", 125, 7, 2), ("tt", -40, 3, 22)])
+def test_mirror_table_agrees_with_separate_runs(root, tmp_path, section, celsius, current_index, vsd_index):
+    devices = characterise.load(root / "design" / "devices.json")
+    mirror = devices["mirror"]
+    geometry = (mirror["w_um"], mirror["l_um"], mirror["series"])
+    row = mirror["corners"][section]["ratio"][devices["temperatures_c"].index(celsius)][current_index]
+    current, vsd = mirror["currents_a"][current_index], mirror["vsd_v"][vsd_index]
+    simulated = separate_ratio(tmp_path, section, celsius, geometry, current, vsd)
+    print(f"{section} {celsius} C {current:.4g} A {vsd} V: table {row[vsd_index]:.7f}, separate runs {simulated:.7f}")
+
+    # the point must be far enough from 1 and from its neighbours to catch an inverted or shifted ratio
+    tolerance = 1e-5
+    assert abs(row[vsd_index] - 1) > 10 * tolerance
+    assert min(abs(row[vsd_index] - row[vsd_index - 1]), abs(row[vsd_index] - row[vsd_index + 1])) > 2 * tolerance
+    assert simulated == pytest.approx(row[vsd_index], abs=tolerance)
+
+
+# ---------------------------------------------------------------------------
 # Grid and deck
 # ---------------------------------------------------------------------------
 
@@ -73,6 +116,25 @@ def test_grid():
     currents = characterise.currents(20e-9)
     assert len(currents) == 17 and currents == sorted(currents)
     assert currents[0] == pytest.approx(4e-9) and currents[8] == pytest.approx(20e-9) and currents[-1] == pytest.approx(1e-7)
+
+
+def test_mirror_grid_covers_every_corner():
+    currents = characterise.mirror_currents()
+    assert len(currents) == characterise.MIRROR_POINTS and currents == sorted(currents)
+    assert currents[0] <= 20e-9 and currents[-1] >= 250e-9
+    drains = characterise.drain_voltages()
+    assert len(drains) == characterise.VSD_POINTS
+    assert drains[0] == pytest.approx(0.10) and drains[-1] == pytest.approx(1.30)
+
+
+def test_mirror_deck_buffers_the_copies():
+    text = characterise.mirror_deck(KIT, "ff", (8.0, 10.0, 2), [27], 1e-7, [0.3, 0.9])
+    devices = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(devices) == 6
+    assert all(line.endswith("sg13_lv_pmos w=8u l=10u") for line in devices)
+    assert "iref g 0 1e-07" in text and "ecopy c 0 g 0 1" in text
+    assert "vd0 d0 0 1.2" in text and "vd1 d1 0 0.6" in text
+    assert text.splitlines()[1].endswith("cornerMOSlv.lib mos_ff")
 
 
 def test_deck_uses_eight_unit_instances():
@@ -97,6 +159,11 @@ def test_good_case_loads(cases):
 def test_design_devices_load(root):
     devices = characterise.load(root / "design" / "devices.json")
     assert len(devices["temperatures_c"]) == 35 and len(devices["currents_a"]) == 17
+    mirror = devices["mirror"]
+    assert mirror["currents_a"] == characterise.mirror_currents()
+    assert mirror["vsd_v"] == characterise.drain_voltages()
+    values = sizing.load(root / "design" / "sizing.toml")
+    assert (mirror["w_um"], mirror["l_um"], mirror["series"]) == (values.mirror_w_um, values.mirror_l_um, values.mirror_series)
 
 
 def test_missing_devices(tmp_path):

@@ -36,6 +36,19 @@ def synthetic(drift_v_per_c):
     return {"temperatures_c": TEMPERATURES, "currents_a": CURRENTS, "corners": {"tt": table}}
 
 
+def synthetic_mirror(slope_per_v, sections=("tt",)):
+    """Iout/I = 1 + slope·(VSD - 0.5 V) at every temperature and current, exact under quadratic interpolation."""
+    drains = [round(0.1 + 0.1 * index, 6) for index in range(13)]
+    currents = [1e-9, 1e-8, 1e-7, 1e-6]
+    ratio = [[[1 + slope_per_v * (vsd - 0.5) for vsd in drains] for _ in currents] for _ in TEMPERATURES]
+    return {"w_um": 8.0, "l_um": 10.0, "series": 2, "currents_a": currents, "vsd_v": drains,
+            "corners": {section: {"ratio": ratio} for section in sections}}
+
+
+def with_mirror(devices, slope_per_v):
+    return devices | {"mirror": synthetic_mirror(slope_per_v)}
+
+
 def hand_ratio(drift_v_per_c, r1_ohm):
     """R2/R1 for zero slope at 42.5 C, from the derivative of the synthetic VGS1 along Id = n·VT·ln 8 / R1."""
     kelvin = model.SLOPE_C + 273.15
@@ -103,6 +116,87 @@ def test_temperature_off_the_grid_fails():
 def test_unknown_mos_section_fails():
     with pytest.raises(model.ModelError, match="no MOS section"):
         model.Diodes(synthetic(2e-3), "ss")
+
+
+# Mirror output ratio
+
+MIRROR_SLOPE = 0.02
+
+
+def hand_mirror(current, vdd, vgs1, r4):
+    """I3/I1 from k·(1 + s·(VDD - VGS1 - 0.5)) = 1 + s·(VDD - I·k·R4 - 0.5), solved for k."""
+    return (1 + MIRROR_SLOPE * (vdd - 0.5)) / (1 + MIRROR_SLOPE * (vdd - vgs1 - 0.5) + MIRROR_SLOPE * current * r4)
+
+
+@pytest.mark.parametrize("r4, lower", [(8.3e6, True), (2.0e6, False)])
+def test_mirror_ratio_by_hand(r4, lower):
+    """VREF above VGS1 puts branch 3 at the lower VSD, so it carries less than branch 1, and the reverse below."""
+    mirror = model.Mirror(with_mirror(synthetic(2e-3), MIRROR_SLOPE), "tt", SIZES)
+    current, vdd, vgs1 = 60e-9, 1.2, 0.2
+    ratio = model.mirror_ratio(mirror, 27, current, vdd, vgs1, r4)
+    assert ratio == pytest.approx(hand_mirror(current, vdd, vgs1, r4), abs=1e-9)
+    assert (ratio < 1) == lower and (current * r4 > vgs1) == lower
+    assert abs(ratio - 1) > 1e-3
+
+
+def test_prediction_carries_the_mirror_ratio():
+    devices = with_mirror(synthetic(2e-3), MIRROR_SLOPE)
+    diodes, mirror = model.Diodes(devices, "tt"), model.Mirror(devices, "tt", SIZES)
+    ideal = model.operating_point(diodes, FLAT, SIZES, "typ", 27)
+    point = model.operating_point(diodes, FLAT, SIZES, "typ", 27, mirror, 1.2)
+    expected = hand_mirror(ideal.branch_current, 1.2, ideal.vgs1, ideal.r4)
+    assert point.mirror_ratio == pytest.approx(expected, abs=1e-9)
+    assert point.vref == pytest.approx(ideal.vref * expected, abs=1e-9)
+    assert point.branch_current == ideal.branch_current
+
+
+def test_flat_mirror_changes_nothing():
+    devices = with_mirror(synthetic(2e-3), 0.0)
+    diodes, mirror = model.Diodes(devices, "tt"), model.Mirror(devices, "tt", SIZES)
+    assert model.operating_point(diodes, FLAT, SIZES, "typ", 27, mirror, 1.2).vref == model.operating_point(diodes, FLAT, SIZES, "typ", 27).vref
+
+
+@pytest.mark.parametrize("vdd, vgs1, r4", [(1.45, 0.1, 4e6), (1.2, 0.2, 18.5e6), (0.35, 0.3, 1e6)])
+def test_mirror_vsd_outside_the_table_fails(vdd, vgs1, r4):
+    mirror = model.Mirror(with_mirror(synthetic(2e-3), MIRROR_SLOPE), "tt", SIZES)
+    with pytest.raises(model.ModelError, match="mirror VSD .* outside the characterised 0.100 to 1.300 V"):
+        model.mirror_ratio(mirror, 27, 60e-9, vdd, vgs1, r4)
+
+
+@pytest.mark.parametrize("current", [0.9e-9, 1.1e-6])
+def test_mirror_current_outside_the_table_fails(current):
+    mirror = model.Mirror(with_mirror(synthetic(2e-3), MIRROR_SLOPE), "tt", SIZES)
+    with pytest.raises(model.ModelError, match="mirror current .* outside the characterised"):
+        mirror.ratio(27, current, 0.7)
+
+
+def test_missing_mirror_section_fails():
+    with pytest.raises(model.ModelError, match="no mirror section"):
+        model.Mirror(synthetic(2e-3), "tt", SIZES)
+    with pytest.raises(model.ModelError, match="no mirror table for MOS section 'ss'"):
+        model.Mirror(with_mirror(synthetic(2e-3), MIRROR_SLOPE), "ss", SIZES)
+
+
+def test_mirror_of_other_sizes_fails():
+    with pytest.raises(model.ModelError, match="mirror stack"):
+        model.Mirror(with_mirror(synthetic(2e-3), MIRROR_SLOPE), "tt", dataclasses.replace(SIZES, mirror_series=3))
+
+
+def test_mirror_needs_the_supply():
+    devices = with_mirror(synthetic(2e-3), MIRROR_SLOPE)
+    with pytest.raises(model.ModelError, match="VDD"):
+        model.operating_point(model.Diodes(devices, "tt"), FLAT, SIZES, "typ", 27, model.Mirror(devices, "tt", SIZES))
+
+
+def test_solver_sets_the_level_with_the_mirror():
+    """A steep synthetic mirror moves the level by more than the half segment that rounding allows."""
+    devices = with_mirror(synthetic(2e-3), 0.2)
+    diodes, mirror = model.Diodes(devices, "tt"), model.Mirror(devices, "tt", SIZES)
+    terms, solved = solve.solve(diodes, FLAT, SIZES, mirror)
+    _, ideal = solve.solve(diodes, FLAT, SIZES)
+    assert terms.mirror_slope != 0 and solved.r4_segments != ideal.r4_segments
+    point = model.operating_point(diodes, FLAT, solved, "typ", 27, mirror, solve.LEVEL_VDD)
+    assert point.vref == pytest.approx(solve.TARGET_V, rel=0.5 / solved.r4_segments)
 
 
 # Worst corner

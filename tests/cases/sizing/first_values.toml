@@ -26,9 +26,10 @@ r4_segments     = 67
 [startup]
 pullup_w_um     = 0.15
 pullup_l_um     = 10.0
-pullup_series   = 8
-pulldown_w_um   = 1.0
-pulldown_l_um   = 1.0
+pullup_series   = 16
+pulldown_units  = 8
+buffer_w_um     = 0.15
+buffer_l_um     = 2.0
 switch_w_um     = 0.15
 switch_l_um     = 10.0
 switch_series   = 4
