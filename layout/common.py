@@ -96,6 +96,24 @@ class Canvas:
             self.variants[key] = cell
         return self.variants[key]
 
+    def tie_ring(self, kind, left, bottom, right, top, width, inset, net):
+        """A ring of tap PCells around the inner box, with Metal1 over it and one pin."""
+        outer_left, outer_bottom = left - width, bottom - width
+        outer_right, outer_top = right + width, top + width
+        span, height, ring = microns(outer_right - outer_left), microns(top - bottom), microns(width)
+        self.place(self.device(kind, w=span, l=ring), outer_left, outer_bottom)
+        self.place(self.device(kind, w=span, l=ring), outer_left, top)
+        self.place(self.device(kind, w=ring, l=height), outer_left, bottom)
+        self.place(self.device(kind, w=ring, l=height), right, bottom)
+
+        # Metal1 over the ring, joined at the corners
+        self.rect("Metal1", outer_left + inset, outer_bottom + inset, outer_right - inset, bottom - inset)
+        self.rect("Metal1", outer_left + inset, top + inset, outer_right - inset, outer_top - inset)
+        self.rect("Metal1", outer_left + inset, outer_bottom + inset, left - inset, outer_top - inset)
+        self.rect("Metal1", right + inset, outer_bottom + inset, outer_right - inset, outer_top - inset)
+        centre = (outer_left + outer_right) / 2
+        self.label("Metal1", centre - 0.5, outer_bottom + inset, centre + 0.5, bottom - inset, net)
+
     def place(self, cell, x, y, rotation=0):
         where = db.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
         return self.top.insert(db.DCellInstArray(cell.cell_index(), where))

@@ -124,21 +124,7 @@ def build():
     canvas.label("Metal2", outer_left, middle - HALF, outer_left + 0.5, middle + HALF, "VFB")
 
     # Well tap ring; NBL.a needs the tap 1 um wide
-    span = microns(outer_right - outer_left)
-    height = microns(inner_top - inner_bottom)
-    ring = microns(RING_WIDTH)
-    canvas.place(canvas.device("ntap1", w=span, l=ring), outer_left, outer_bottom)
-    canvas.place(canvas.device("ntap1", w=span, l=ring), outer_left, inner_top)
-    canvas.place(canvas.device("ntap1", w=ring, l=height), outer_left, inner_bottom)
-    canvas.place(canvas.device("ntap1", w=ring, l=height), inner_right, inner_bottom)
-
-    inset = RING_INSET
-    canvas.rect("Metal1", outer_left + inset, outer_bottom + inset, outer_right - inset, inner_bottom - inset)
-    canvas.rect("Metal1", outer_left + inset, inner_top + inset, outer_right - inset, outer_top - inset)
-    canvas.rect("Metal1", outer_left + inset, outer_bottom + inset, inner_left - inset, outer_top - inset)
-    canvas.rect("Metal1", inner_right + inset, outer_bottom + inset, outer_right - inset, outer_top - inset)
-    centre = (outer_left + outer_right) / 2
-    canvas.label("Metal1", centre - 0.5, outer_bottom + inset, centre + 0.5, inner_bottom - inset, "VDD")
+    canvas.tie_ring("ntap1", inner_left, inner_bottom, inner_right, inner_top, RING_WIDTH, RING_INSET, "VDD")
 
     canvas.rect("NWell", outer_left - WELL_GROWTH, outer_bottom - WELL_GROWTH, outer_right + WELL_GROWTH, outer_top + WELL_GROWTH)
 

@@ -25,6 +25,7 @@ TRACK_PITCH  = 0.60
 SPINE_OFFSET = 0.95
 RING_MARGIN  = 2.40
 RING_WIDTH   = 0.78
+RING_INSET   = 0.14
 HALF         = 0.15
 
 TRACKS = {"VSS": 0, "D2": 1, "D1": 2}
@@ -61,9 +62,7 @@ def build():
     inner_right = array_right + RING_MARGIN
     inner_bottom = round(poly.bottom - 1.8, 2)
     inner_top = array_top + 1.8
-    outer_left = inner_left - RING_WIDTH
     outer_right = inner_right + RING_WIDTH
-    outer_bottom = inner_bottom - RING_WIDTH
     outer_top = inner_top + RING_WIDTH
     ring_left = inner_left - RING_WIDTH / 2
     ring_right = inner_right + RING_WIDTH / 2
@@ -120,22 +119,7 @@ def build():
     canvas.label("Metal2", spine_x - HALF, outer_top - 0.5, spine_x + HALF, outer_top, "D2")
 
     # Substrate ring
-    span = microns(outer_right - outer_left)
-    height = microns(inner_top - inner_bottom)
-    width = microns(RING_WIDTH)
-    canvas.place(canvas.device("ptap1", w=span, l=width), outer_left, outer_bottom)
-    canvas.place(canvas.device("ptap1", w=span, l=width), outer_left, inner_top)
-    canvas.place(canvas.device("ptap1", w=width, l=height), outer_left, inner_bottom)
-    canvas.place(canvas.device("ptap1", w=width, l=height), inner_right, inner_bottom)
-
-    # Metal1 over the ring, joined at the corners
-    inset = 0.14
-    canvas.rect("Metal1", outer_left + inset, outer_bottom + inset, outer_right - inset, inner_bottom - inset)
-    canvas.rect("Metal1", outer_left + inset, inner_top + inset, outer_right - inset, outer_top - inset)
-    canvas.rect("Metal1", outer_left + inset, outer_bottom + inset, inner_left - inset, outer_top - inset)
-    canvas.rect("Metal1", inner_right + inset, outer_bottom + inset, outer_right - inset, outer_top - inset)
-    middle = (outer_left + outer_right) / 2
-    canvas.label("Metal1", middle - 0.5, outer_bottom + inset, middle + 0.5, inner_bottom - inset, "VSS")
+    canvas.tie_ring("ptap1", inner_left, inner_bottom, inner_right, inner_top, RING_WIDTH, RING_INSET, "VSS")
 
     canvas.write()
 

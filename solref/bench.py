@@ -24,25 +24,21 @@ set num_threads=1
 option temp = 27
 op
 echo "vref_nominal = $&v(vref)"
-dc temp {start} {high} {step}
-let vr = v(vref)
-let index = 0
-while index < length(vr)
-  let value = vr[index]
-  echo "vref_up = $&value"
-  let index = index + 1
-end
-dc temp {start} {low} -{step}
-let vr = v(vref)
-let index = 0
-while index < length(vr)
-  let value = vr[index]
-  echo "vref_down = $&value"
-  let index = index + 1
-end
-.endc
+{up}{down}.endc
 
 .end
+"""
+
+
+SWEEP = """\
+dc temp {start} {end} {step}
+let vr = v(vref)
+let index = 0
+while index < length(vr)
+  let value = vr[index]
+  echo "vref_{name} = $&value"
+  let index = index + 1
+end
 """
 
 
@@ -71,8 +67,10 @@ def grid(temperatures):
 def simulate(corner, temperatures, point, header, netlist, folder):
     """VREF at every temperature, swept outward from the grid point next to 27 C, and at 27 C on its own."""
     step, start, low, high = grid(temperatures)
+    rising = SWEEP.format(start=f"{start:g}", end=f"{high:g}", step=f"{step:g}", name="up")
+    falling = SWEEP.format(start=f"{start:g}", end=f"{low:g}", step=f"{-step:g}", name="down")
     deck = DECK.format(corner=corner.name, header=header, netlist=netlist, vref=point.vref, vgs1=point.vgs1, vgs2=point.vgs2,
-                       start=f"{start:g}", low=f"{low:g}", high=f"{high:g}", step=f"{step:g}")
+                       up=rising, down=falling)
     values = ngspice.run(deck, folder)
     up = [start + step * index for index in range(round((high - start) / step) + 1)]
     down = [start - step * index for index in range(round((start - low) / step) + 1)]

@@ -7,22 +7,19 @@ import math
 import time
 from pathlib import Path
 
-from . import ngspice, sizing
+from . import model, ngspice, sizing
 
 GENERATOR = "python -m solref characterise"
 DEVICES = sizing.ROOT / "design" / "devices.json"
 WORK = sizing.ROOT / "build" / "characterise"
 
-CORNERS     = ("tt", "ss", "ff", "sf", "fs")
+CORNERS     = model.MOS_SECTIONS
 PARALLEL    = 8
 POINTS      = 17
 SPAN        = 5.0
 WORKERS     = 5
 WEAK_BELOW  = 8
 VDD_MAX     = 1.32
-BOLTZMANN   = 1.380649e-23
-CHARGE      = 1.602176634e-19
-KELVIN      = 273.15
 
 TABLES = ("vgs1_v", "vgs8_v", "gm_id1", "gm_id8")
 ROWS = ("n", "i0_a")
@@ -54,10 +51,6 @@ def currents(design):
     low = design / SPAN
     step = (SPAN * SPAN) ** (1 / (POINTS - 1))
     return [significant(low * step ** index) for index in range(POINTS)]
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + KELVIN) / CHARGE
 
 
 def significant(value):
@@ -157,7 +150,7 @@ def collect(values, celsius_list, current_list, where):
 
     table = {key: [] for key in TABLES}
     for row, celsius in enumerate(celsius_list):
-        limit = 1 / thermal_voltage(celsius)
+        limit = 1 / model.thermal_voltage(celsius)
         for key in TABLES:
             table[key].append([])
         for index, current in enumerate(current_list):
@@ -188,7 +181,7 @@ def derive(table, celsius_list, current_list, unit):
     current = current_list[0]
     slopes, specifics = [], []
     for row, celsius in enumerate(celsius_list):
-        thermal = thermal_voltage(celsius)
+        thermal = model.thermal_voltage(celsius)
         slope = 1 / (table["gm_id1"][row][0] * thermal)
         vgs = table["vgs1_v"][row][0]
         slopes.append(slope)
@@ -334,7 +327,7 @@ def delta_slope(kit, folder, unit, current, celsius=27, corner="tt"):
     difference = values.get("delta_vgs", [])
     if len(difference) != 1:
         raise CharacteriseError(f"{Path(folder) / 'deck.sp'}: expected one delta_vgs, got {difference}")
-    return difference[0] / (thermal_voltage(celsius) * math.log(PARALLEL))
+    return difference[0] / (model.thermal_voltage(celsius) * math.log(PARALLEL))
 
 
 def agree(n_gm, n_delta, tolerance=0.05):

@@ -4,10 +4,11 @@
 
 import dataclasses
 import math
-import os
 import re
 import tomllib
 from pathlib import Path
+
+from . import ngspice
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 NOMINAL_C = 27.0
@@ -46,12 +47,12 @@ class Rhigh:
 
 
 def kit_models(kit="ihp-sg13g2"):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set")
-    folder = Path(root) / kit / "libs.tech" / "ngspice" / "models"
+    try:
+        folder = ngspice.kit_root(kit) / ngspice.MODELS
+    except ngspice.SimulationError as error:
+        raise ModelError(str(error)) from None
     if not (folder / "cornerRES.lib").is_file():
-        raise ModelError(f"kit {kit} not found under {root}: no {folder / 'cornerRES.lib'}")
+        raise ModelError(f"kit {kit} has no {folder / 'cornerRES.lib'}")
     return folder
 
 
@@ -140,6 +141,17 @@ def quadratic(grid, values, position):
     return total
 
 
+def log_position(logs, current, what, celsius):
+    """ln(current), refused outside the characterised currents."""
+    if current <= 0:
+        raise ModelError(f"{what} current {current:.3g} A at {celsius:g} C is not positive")
+    position = math.log(current)
+    if not logs[0] - 1e-9 <= position <= logs[-1] + 1e-9:
+        low, high = math.exp(logs[0]), math.exp(logs[-1])
+        raise ModelError(f"{what} current {current:.3g} A at {celsius:g} C is outside the characterised {low:.3g} to {high:.3g} A")
+    return position
+
+
 def grid_row(temperatures, celsius):
     for index, temperature in enumerate(temperatures):
         if abs(temperature - celsius) < 1e-6:
@@ -162,12 +174,7 @@ class Diodes:
 
     def voltage(self, key, celsius, current):
         """Quadratic interpolation in ln(current) between the three nearest grid points."""
-        if current <= 0:
-            raise ModelError(f"diode current {current:.3g} A at {celsius:g} C is not positive")
-        position = math.log(current)
-        if not self.logs[0] - 1e-9 <= position <= self.logs[-1] + 1e-9:
-            low, high = math.exp(self.logs[0]), math.exp(self.logs[-1])
-            raise ModelError(f"diode current {current:.3g} A at {celsius:g} C is outside the characterised {low:.3g} to {high:.3g} A")
+        position = log_position(self.logs, current, "diode", celsius)
         return quadratic(self.logs, self.table[key][self.row(celsius)], position)
 
     def vgs1(self, celsius, current):
@@ -208,12 +215,7 @@ class Mirror:
 
     def ratio(self, celsius, current, vsd):
         """Quadratic interpolation in VSD, then in ln(current), at a grid temperature."""
-        if current <= 0:
-            raise ModelError(f"mirror current {current:.3g} A at {celsius:g} C is not positive")
-        position = math.log(current)
-        if not self.logs[0] - 1e-9 <= position <= self.logs[-1] + 1e-9:
-            low, high = math.exp(self.logs[0]), math.exp(self.logs[-1])
-            raise ModelError(f"mirror current {current:.3g} A at {celsius:g} C is outside the characterised {low:.3g} to {high:.3g} A")
+        position = log_position(self.logs, current, "mirror", celsius)
         if not self.drains[0] - 1e-9 <= vsd <= self.drains[-1] + 1e-9:
             raise ModelError(f"mirror VSD {vsd:.4f} V at {celsius:g} C is outside the characterised "
                              f"{self.drains[0]:.3f} to {self.drains[-1]:.3f} V")

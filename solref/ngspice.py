@@ -106,6 +106,23 @@ def run(deck, folder, kit="ihp-sg13g2", timeout=600):
     return values
 
 
+def run_each(jobs, workers=None, kit="ihp-sg13g2", timeout=600):
+    """Every job to its end, each giving its values or its SimulationError."""
+    jobs = list(jobs)
+    if not jobs:
+        return []
+    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
+
+    def attempt(job):
+        try:
+            return run(*job, kit, timeout)
+        except SimulationError as error:
+            return error
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(attempt, jobs))
+
+
 def run_many(jobs, workers=None, kit="ihp-sg13g2", timeout=600):
     jobs = list(jobs)
     if not jobs:

@@ -2,8 +2,6 @@
 # ramp.py : slow supply ramp against the on state
 # ---------------------------------------------------------------------------
 
-import concurrent.futures
-import os
 import re
 from pathlib import Path
 
@@ -144,13 +142,6 @@ def jobs(corner, celsius, offset, netlist, point, models, work, options):
     return [(ramp, folder / "ramp"), (on, folder / "on")]
 
 
-def attempt(job, kit):
-    try:
-        return ngspice.run(*job, kit=kit)
-    except ngspice.SimulationError as error:
-        return error
-
-
 def study(corners, devices, rhigh, sizing, netlist_text, work, kit="ihp-sg13g2", temperatures=TEMPERATURES,
           offsets=OFFSETS, workers=None, options=OPTIONS):
     work = Path(work)
@@ -171,24 +162,22 @@ def study(corners, devices, rhigh, sizing, netlist_text, work, kit="ihp-sg13g2",
 
     # every case with the first option, then the failed ones with the next
     found, failures = {}, {}
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers or os.cpu_count() or 1))
-    try:
-        for option in options:
-            waiting = [index for index in range(len(cases)) if index not in found]
-            if not waiting:
-                break
-            runs = {index: jobs(*cases[index][:3], netlists[cases[index][2]], cases[index][3], models, work, option)
-                    for index in waiting}
-            futures = {index: [pool.submit(attempt, job, kit) for job in pair] for index, pair in runs.items()}
-            for index, pair in futures.items():
-                ramp, on = (future.result() for future in pair)
-                errors = [result for result in (ramp, on) if isinstance(result, Exception)]
-                if errors:
-                    failures[index] = errors[0]
-                else:
-                    found[index] = (ramp, on, option)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    for option in options:
+        waiting = [index for index in range(len(cases)) if index not in found]
+        if not waiting:
+            break
+        runs = []
+        for index in waiting:
+            corner, celsius, offset, point = cases[index]
+            runs += jobs(corner, celsius, offset, netlists[offset], point, models, work, option)
+        results = ngspice.run_each(runs, workers, kit)
+        for position, index in enumerate(waiting):
+            ramp, on = results[2 * position], results[2 * position + 1]
+            errors = [result for result in (ramp, on) if isinstance(result, Exception)]
+            if errors:
+                failures[index] = errors[0]
+            else:
+                found[index] = (ramp, on, option)
     if len(found) < len(cases):
         index = min(set(range(len(cases))) - set(found))
         raise RampError(f"{len(cases) - len(found)} of {len(cases)} cases failed with every option; "

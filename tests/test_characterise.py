@@ -254,6 +254,14 @@ def test_run_many_keeps_order_and_raises(tmp_path):
         ngspice.run_many(jobs, workers=2)
 
 
+def test_run_each_keeps_order_and_returns_errors(tmp_path):
+    jobs = [(echo_deck(f"index = {index}"), tmp_path / f"job{index}") for index in range(3)]
+    jobs[1] = (echo_deck("index = 1.x"), tmp_path / "bad")
+    results = ngspice.run_each(jobs, workers=2)
+    assert results[0]["index"] == [0.0] and results[2]["index"] == [2.0]
+    assert isinstance(results[1], ngspice.SimulationError) and "bad" in str(results[1])
+
+
 # ---------------------------------------------------------------------------
 # Kit
 # ---------------------------------------------------------------------------
