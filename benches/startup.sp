@@ -55,9 +55,12 @@ set celsius = "$&run_celsius"
 set rule_probe_1 = 4
 set rule_probe_2 = 12
 set rule_probe_r4 = 8
-set rule_c0 = 0.204851207
-set rule_c1 = 0.288155512
-set rule_c2 = 0.168398173
+set rule_drawn = 8
+set rule_centre = 8.34718182
+set rule_width = 0.872042103
+set rule_c0 = 0.204074734
+set rule_c1 = 0.288588452
+set rule_c2 = 0.168757088
 set rule_g = "0.845441949 0.879422402 0.916248761 0.956294172 1 1.04789216 1.10060239 1.15889625 1.2237106 1.29620426 1.37782796 1.47042241 1.57635876 1.69874455 1.84173358 2.01100678"
 
 option temp = 27
@@ -106,29 +109,77 @@ while code < 16
   end
   let code = code + 1
 end
+set r2_nearest = "$&r2"
 set r2_code = "$&r2"
-foreach bit 0 1 2 3
-  let level = floor($r2_code / 2^$bit) - 2 * floor($r2_code / 2^($bit + 1))
-  alter er2_$bit gain = $&level
+
+* where the target falls on the codes' shares
+let position = 0
+if target >= share[15]
+  let position = 15
 end
+let code = 0
+while code < 15
+  if target >= share[code]
+    if target < share[code + 1]
+      let position = code + (target - share[code]) / (share[code + 1] - share[code])
+    end
+  end
+  let code = code + 1
+end
+
+* A position within the band gives the drawn code, and R4 is searched there.
+* Where that search ends on its last code and the nearest code lies above the
+* drawn one, or on its first code and the nearest lies below, the nearest
+* code is set and R4 searched again. Every op makes a new plot, so whatever
+* crosses one is held in set variables.
+if abs(position - $rule_centre) <= $rule_width
+  set r2_code = $rule_drawn
+end
+set again = 1
+foreach pass 1 2
+  if $again = 1
+    foreach bit 0 1 2 3
+      let level = floor($r2_code / 2^$bit) - 2 * floor($r2_code / 2^($bit + 1))
+      alter er2_$bit gain = $&level
+    end
 
 * R4: the code whose VREF at 27 C is closest to 0.5 V, the lower on a tie.
 * The distance is kept in whole microvolts, which a set variable holds exactly.
-set r4_code = 0
-set closest = 1000000
-foreach r4 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach bit 0 1 2 3
-    let level = floor($r4 / 2^$bit) - 2 * floor($r4 / 2^($bit + 1))
-    alter er4_$bit gain = $&level
-  end
-  op
-  if v(vref) < 0.3
-    echo "Error: VREF at R4 code $r4 is below 0.3 V, the zero-current state"
-  end
-  let away = floor(abs(v(vref) - 0.5) * 1e6 + 0.5)
-  if away < $closest
-    set closest = "$&away"
-    set r4_code = $r4
+    set r4_code = 0
+    set closest = 1000000
+    foreach r4 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach bit 0 1 2 3
+        let level = floor($r4 / 2^$bit) - 2 * floor($r4 / 2^($bit + 1))
+        alter er4_$bit gain = $&level
+      end
+      op
+      if v(vref) < 0.3
+        echo "Error: VREF at R4 code $r4 is below 0.3 V, the zero-current state"
+      end
+      let away = floor(abs(v(vref) - 0.5) * 1e6 + 0.5)
+      if away < $closest
+        set closest = "$&away"
+        set r4_code = $r4
+      end
+    end
+    set again = 0
+    set towards = 0
+    if $r4_code = 15
+      if $r2_nearest > $r2_code
+        set towards = 1
+      end
+    end
+    if $r4_code = 0
+      if $r2_nearest < $r2_code
+        set towards = 1
+      end
+    end
+    if $pass = 1
+      if $towards = 1
+        set r2_code = $r2_nearest
+        set again = 1
+      end
+    end
   end
 end
 foreach bit 0 1 2 3

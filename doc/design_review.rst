@@ -25,12 +25,12 @@ The review of the plan found twelve faults (D1 to D12). Each row below gives the
      - A uniform 4-bit R4 step of 2% leaves a residual sigma of 0.58%, above the 0.5% of the spread rows.
      - high
      - The trim tool checks the step (at most 1.39%), the range and a spare code at each end, and may decode a non-uniform ladder.
-     - tests/test_trim.py (test_step_just_over_the_typical_limit_fails, test_step_just_under_the_typical_limit_passes and test_step_just_over_three_percent_fails_anywhere), and the ladder check of python -m solref trim, which fails on the present ladder (design/trim_report.txt): the typical samples use R4 codes 3 to 11, and the steps at both ends of that span are 2.7%. The spread_27 row after the 27 C procedure reads 0.00503 (signoff sim ref --schematic). Still open.
+     - tests/test_trim.py (test_step_just_over_the_typical_limit_fails, test_step_just_under_the_typical_limit_passes and test_step_just_over_three_percent_fails_anywhere), and the ladder check of python -m solref trim, which fails on the present ladder (design/trim_report.txt): the tool's typical samples use R4 codes 5 to 12, and one of them takes the 2.74% step from 11 to 12. The spread_27 row after the 27 C procedure reads 0.00324 (signoff sim ref --schematic), with the signoff samples on codes 5 to 11. The step check stays open.
    * - D3
      - A per-die slope trim at -40 and 125 C contradicts spread rows that are judged at the codes of the 27 C search.
      - high
      - Single-temperature trim. The R2 code is fixed at design time, and only R4 is searched per die at 27 C.
-     - The ref bench runs the 27 C procedure on every corner and sample and measures -40 and 125 C at those codes. The R2 code is chosen per die at 27 C by the rule, not fixed at design time, because one R2 value leaves about 273 ppm/C on the crossings. spread_cold and spread_hot read 0.00593 and 0.00619 (signoff sim ref --schematic). Still open.
+     - The ref bench runs the 27 C procedure on every corner and sample and measures -40 and 125 C at those codes. The R2 code is chosen per die at 27 C by the rule, not fixed at design time, because one R2 value leaves about 273 ppm/C on the crossings, and a band around the drawn code keeps the typical samples at code 8 (finding O3). spread_cold and spread_hot read 0.00384 and 0.00408 (signoff sim ref --schematic).
    * - D4
      - The 8x diode runs below 4·VT at 125 C, and a narrower or stacked unit leaves no CTAT term.
      - medium
@@ -99,12 +99,12 @@ A second reading of the plan raised three cases. Each row gives the failing case
    * - R2
      - A per-corner R2 code needs the corner's name, which production never measures.
      - medium
-     - The rule of python -m solref trim reads VREF at R2 codes 4 and 12 and the bias tap current at 27 C, and never a corner's name. The rule was fitted on the corners, the crossings and the tool's 40 seeds and judged on the signoff's 40 seeds: worst box TC 81.8 ppm/C, 14 of 40 at their best code (design/trim_report.txt). The ref bench runs the same rule, and 43 of 48 dies get the tool's codes, the other five one R4 code apart (design/trim_compare.txt).
+     - The rule of python -m solref trim reads VREF at R2 codes 4 and 12 and the bias tap current at 27 C, and never a corner's name. The rule was fitted on the corners, the crossings and the tool's 40 seeds, its band on the tool's seeds alone, and both are judged on the signoff's 40 seeds: worst box TC 64.9 ppm/C, 23 of 40 at their best code (design/trim_report.txt). The ref bench runs the same rule, and 43 of 48 dies get the tool's codes, the other five one R4 code apart (design/trim_compare.txt).
      - tests/test_trim.py (test_rule_ignores_the_names), which renames the dies and gets the same codes. A miss stays listed: on synthetic dies the fitted rule lands more than one code from some fitted dies' best codes (test_rule_reproduces_a_target_share_it_was_fitted_on, expected to fail).
    * - R3
      - The trim range is checked for process shift and for mismatch apart, so a slow die with mismatch in the same direction runs out of codes.
      - high
-     - Built as a check, and failing. python -m solref trim takes each signoff corner's VREF at its rule code, widens it by 3 sigma of the typical samples' untrimmed ln VREF (0.0298) on each side, and requires codes 1 to 14 to hold it. ss_cold_low, ff_hot_low, ff_hot_high and fs_high fail (design/trim_report.txt). Mismatch samples at the extreme corners are not run. Still open.
+     - Built as a check, and failing. python -m solref trim takes each signoff corner's VREF at its rule code, widens it by 3 sigma of the typical samples' untrimmed ln VREF (0.0168 with the band of finding O3, 0.0298 before) on each side, and requires codes 1 to 14 to hold it. ss_cold_low, ff_hot_low and ff_hot_high fail (design/trim_report.txt). Without the mismatch the first needs code 1 and the fast corners code 15, beyond the spare code. Mismatch samples at the extreme corners are not run. Still open.
      - tests/test_trim.py (test_range_one_code_short_fails_and_within_passes), and the ladder check of python -m solref trim.
 
 3 Findings of the sizing runs
@@ -180,7 +180,7 @@ The review of the plan's change to an rppd and rhigh network raised findings E1 
      - The spread budget for -40 and 125 C added up to 113% of the limit.
      - high
      - One budget, the square root of the sum of (step/√12) squared and the temperature residual squared, at or below 0.4%.
-     - Not built. The tool reports the step and the samples' spread after trim but not this budget. Still open.
+     - Built, not met. python -m solref trim reports 0.819% at -40 C and 0.835% at 125 C with the largest typical step of 2.74% (finding O7), and lists the budget among its faults. The spread rows themselves are met (finding O3).
    * - E3
      - A 4-bit R4 ladder cannot cover the level range of the corners and crossings.
      - high
@@ -190,7 +190,7 @@ The review of the plan's change to an rppd and rhigh network raised findings E1 
      - The per-die R2 rule cannot tell offset from a shift of rppd, so the total offset must fall near 0.5 mV.
      - high
      - The number of M1 units is part of the search, and the report gives each candidate's pair offset (Pelgrom, from the kit's mismatch library) and the amplifier's input offset.
-     - Not met. The search chose one M1 unit (0.79 mV pair offset), and finding S5 holds the amplifier inputs to 1.04 mV. The untrimmed sigma of ln VREF is 0.0298 at the rule's codes. The rule is judged on a separate seed set (row R2). No offset sizing was done.
+     - Not met. The search chose one M1 unit (0.79 mV pair offset), and finding S5 holds the amplifier inputs to 1.04 mV. python -m solref offset gives 1.548 mV in all (finding O1), and a larger mirror was tried and dropped (finding O2). The rule's band keeps the offset out of the typical samples' R2 codes (finding O3), and the untrimmed sigma of ln VREF over the tool's typical samples fell from 0.0298 to 0.0168.
    * - E5
      - The right-half-plane zero lies below f_X, near 130 kHz.
      - high
@@ -225,12 +225,12 @@ The design point of section 4 was reviewed by a reader who had no part in it, gi
      - The ladder check takes a mismatch sigma of 0.7% of VREF, but the ref bench's 40 samples give 1.60% and a 200-sample run 1.87%. With 1.60% the chosen point needs a span of 1.465 against 1.44.
      - high
      - Not fixed. The 0.7% is the budget that the offset sizing of the trim issue must reach, and the constant is documented as such. The solve report states that it is a budget.
-     - The spread rows of the ref bench (sigma/mean 0.0160 at 27 C), and the trim issue's range check with mismatch samples.
+     - The range check of python -m solref trim, which now takes 0.0168 from the typical samples at their own codes and still fails (row R3).
    * - F3
      - The offset referred to the amplifier input is about 1.53 mV, three times the 0.5 mV budget. MN3 and MN4 give 1.04 mV, the MP1 and MP2 mirror pair 0.95 mV (21.8 mV of VREF per mV, not counted by the tool), and M1 and M2 0.60 mV.
      - high
-     - Not fixed. The offset sizing, with each part's share and sensitivity, belongs to the trim issue. The mirror pair can grow cheaply, while the amplifier inputs are held by gate tunnelling (finding S5).
-     - The spread rows of the ref bench, and signoff/pending's spread rows, which name these shares.
+     - Measured by python -m solref offset, which counts every group (finding O1). The mirror cannot grow, because its gate tunnelling offsets the amplifier (finding O2), and the amplifier inputs are held by the same effect (finding S5). The spread rows are met by the R2 rule's band (finding O3).
+     - design/offset_report.txt and tests/test_offset.py, and the spread rows of the ref bench.
    * - F4
      - The four sense devices put 28 um2 more gate on VA at VDS near 0, and removing their gate current moved VREF by 1.11 mV at 125 C at ff_hot_low, more than the amplifier inputs that the gate cap was made for.
      - medium
@@ -304,7 +304,7 @@ Building the trim network and its procedure raised the faults below. Each row gi
    * - T8
      - With the first R4 ladder (3% steps outside four 1% steps, each rounded down to whole units) the 40 samples use codes 4 to 11, across steps of 1.7 to 2.6%, and spread_27 after the 27 C procedure read 0.00549.
      - high
-     - Attempt 2: seven middle steps of 1.39% (1.17% after rounding, three units) with four steps of 3% at each end, R4's nominal code in the middle. spread_27 then read 0.00503, spread_cold 0.00593 and spread_hot 0.00619, still over 0.005. The samples now use codes 3 to 11, where the steps at both ends are 2.7%. The cause is the untrimmed spread, and the offset sizing has not been tried.
+     - Attempt 2: seven middle steps of 1.39% (1.17% after rounding, three units) with four steps of 3% at each end, R4's nominal code in the middle. spread_27 then read 0.00503, spread_cold 0.00593 and spread_hot 0.00619, still over 0.005. The samples then used codes 3 to 11, where the steps at both ends are 2.7%. Attempt 3 is finding O2, and the band of finding O3 met the three rows, with the samples on codes 5 to 11.
      - The spread rows of the ref bench (signoff sim ref --schematic, both ladders), and the step check of python -m solref trim.
 
 7 Review of the trim network
@@ -322,9 +322,9 @@ The trim network and procedure of section 6 were given to a reader who had no pa
      - Fix
      - Test or run
    * - V1
-     - The R2 rule picks code 7 for the tool's seed 1008, where the ref bench's procedure gives 167.9 ppm/C. Code 10 gives 21.0 ppm/C on the same die. The die is one the rule was fitted on.
+     - The R2 rule picks code 7 for the tool's seed 1008, where the ref bench's procedure gives 167.9 ppm/C. Code 10 gives 21.0 ppm/C on the same die. The die is one the rule was fitted on. Its position on the codes, 7.27, lies outside the band of finding O3, so it keeps code 7, which the tool estimates at 157.7 ppm/C.
      - high
-     - Not fixed. The rule's linear target share cannot place this die's best code from two 27 C readings. The tc row over the signoff samples is met (85.9 ppm/C worst), so the miss is a die outside the judged set, named in the own row solref-open:trim.
+     - Not fixed. The rule's linear target share cannot place this die's best code from two 27 C readings. The tc row over the signoff corners is met (87.1 ppm/C worst) and the judged samples reach 64.9 ppm/C at most, so the miss is a die outside the judged set, named in the own row solref-open:trim.
      - tests/test_trim.py (test_rule_keeps_every_die_within_the_tc_row), a listed miss marked as expected to fail.
    * - V2
      - R4 steps rounded down at tt still exceed 3% of VREF on 29 of 90 dies, up to 3.06%, at codes 0 to 1 and 13 to 14.
@@ -354,8 +354,8 @@ The trim network and procedure of section 6 were given to a reader who had no pa
    * - V7
      - The R4 decoder's leakage depends on the code. At R4 code 0, ff, 125 C and 1.32 V it draws 365 nA, and the supply reads 1.479 uA at R2 code 12 and R4 code 0, near the idd row's 1.5 uA.
      - low
-     - Not fixed. The ref bench's codes keep the idd row met (1.13 uA worst), and a decoder of longer gates has not been tried.
-     - The idd row at the procedure's codes. The own row solref-open:trim names the miss.
+     - Fixed by gates of L 10 um (finding O5). The same operating point reads 1.336 uA.
+     - ngspice operating points of netlist/solref_vref.spice, and the idd row at the procedure's codes (1.219 uA worst).
 
 8 Findings of the loop and start-up benches
 ===========================================
@@ -432,3 +432,103 @@ The tracking pull-up MSM and the two-plate CC of section 8 were given to a reade
      - Not changed. The 0.15 f_X rule holds at the typical MIM corner, and the phase_margin row holds at every MIM corner that the review ran. Two plates of 73 x 73 um would hold the rule at -10%.
      - design/loop_report.txt at the typical corner, and the phase_margin row.
 
+
+10 Findings of the offset study and the R2 rule's band
+=======================================================
+
+The offset command of the sizing tool measures each matched group's share of VREF mismatch, and the trim tool's R2 rule gained a band around the drawn code. The rows below give what the study found and what was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - The offset referred to the amplifier input is 1.548 mV sigma, three times the trim procedure's budget of 0.5 mV. The parts give 0.614 mV (M1 and M2), 0.842 mV (MP1 to MP3) and 1.145 mV (MN3, MN4, MP5 and MP6), and the largest single share is MN4's, 4.34 mV of VREF. After an ideal 27 C trim the mismatch leaves sigma/mean 0.00244 at -40 C and 0.00289 at 125 C.
+     - high
+     - Not met. Every group that carries a large share has its gate on VA, VB, VFB or X, where gate tunnelling sets the area (findings S5 and O2), and a second M1 unit doubles the diode current past the supply limit (design/solve_report.txt). The band of row O3 keeps the offset out of the typical samples' R2 codes, and with it the spread rows are met on the schematic.
+     - design/offset_report.txt (python -m solref offset), and tests/test_offset.py, which compares the shares with 40 mismatch samples of seeds 2001 to 2040 (sigma/mean 0.01732 from the shares and 0.01635 from the samples at 27 C) and the MN3 sensitivity with a separate run through the slow-ramp study's offset source.
+   * - O2
+     - A mirror of W 16 um and four L 10 um devices in series, four times the gate area of the drawn mirror, would halve the mirror's share. Its gates draw tunnelling current from VFB (5.0 pA/um2 at a source-gate voltage of 0.5 V, ff and 125 C, in an ngspice run of one W 10 um, L 10 um sg13_lv_pmos), which the amplifier's output must carry. VA - VB at 125 C rose from 0.15 to 0.55 mV over the corners to 0.82 to 3.86 mV, and the best-code box TC at ff_cold_high_rhigh from 61.7 to 73.7 ppm/C (R4 code 8, R2 codes 0 to 15, ngspice runs of a netlist written from a copy of design/sizing.toml).
+     - medium
+     - Not adopted. It was the third attempt at the spread rows, after the two R4 ladders of finding T8, and the band of row O3 then met them. The mirror stays at W 8 um, two L 10 um devices in series.
+     - The runs named in the failing case.
+   * - O3
+     - The R2 rule picked codes 7 and 9 for typical samples whose offset, not their resistors, moved their pin readings (finding E4). At tt one R2 code moves VREF at 27 C by about 3%, three of the ladder's middle steps, which carried such samples onto the 2.7% steps at the ladder's ends, and it moves the box TC by 20 to 35 ppm/C (the tool's probe sweeps of the tt die). The tool's estimate over the judged samples was sigma/mean 0.00514 at 27 C and the ref bench gave 0.00504, 0.00593 and 0.00620 for spread_27, spread_cold and spread_hot.
+     - high
+     - A target whose position on the codes lies within a band gives the drawn code 8. The band was first one whole code either side of 8, and after the review of section 11 it is the tool's own typical seeds' mean position (8.347) with 2.5 sigma of their scatter (0.872) either side. It is fitted on seeds 1001 to 1040 and judged on the signoff's seeds 1 to 40. The crossings' positions (near 12 and 4) lie outside it and stay trimmed.
+     - tests/test_trim.py (test_band_keeps_the_drawn_code_near_its_centre, test_band_edge_in_both_directions, test_band_fitted_on_dies_by_hand), tests/test_ref_bench.py (test_position_within_the_band_gives_the_drawn_code, test_position_past_the_band_keeps_the_nearest_code), and the ref bench over the signoff samples: spread_27 0.00324, spread_cold 0.00384, spread_hot 0.00408 (signoff sim ref --schematic).
+   * - O4
+     - With the band alone, ff_hot_low and ff_hot_high lost R2 code 9, whose share of the CTAT weight raised their level, and their R4 search ended at code 15 with VREF of 0.478 V, outside the vref row.
+     - high
+     - Where the R4 search at the drawn code ends on code 15 and the nearest code lies above it, or on code 0 and the nearest lies below, the nearest code is set and R4 searched again (the direction was added after finding B2). Both fast corners keep code 9, and VREF reads 0.4938 and 0.4946 V.
+     - tests/test_ref_bench.py (test_search_at_the_ladder_end_falls_back_towards_the_target), tests/test_trim.py (test_fallback_only_towards_the_target), and the vref row at ff_hot_low (signoff sim ref --schematic).
+   * - O5
+     - The R4 decoder's thin-oxide gates of L 0.5 um leaked enough that the supply read 1.593 uA at R2 code 12 and R4 code 0 at ff, 125 C and 1.32 V, over the idd row's 1.5 uA at codes that a die can be given (finding V7).
+     - medium
+     - The decoder's gates are L 10 um. The same operating point reads 1.336 uA, and the idd row at the procedure's codes reads 1.219 uA worst at ss_hot_low_rlow.
+     - ngspice operating points of netlist/solref_vref.spice before and after, and the idd row (signoff sim ref --schematic).
+   * - O6
+     - python -m solref trim with a relative --work folder failed on every die, because each deck names its netlist by a path that ngspice reads from inside the run folder.
+     - medium
+     - Every command's --work is made absolute before use.
+     - tests/test_offset.py (test_relative_run_folder_is_made_absolute, for each command with --work).
+   * - O7
+     - The step and residual budget of finding E2 is reported. The largest step between the codes that the typical samples chose is 2.74%, above code 11, which the tool's seed 1008 uses at code 13, and with the judged samples' residual the root sum is 0.819% at -40 C and 0.835% at 125 C against 0.4%.
+     - medium
+     - Not met. The spread rows themselves are met (row O3), because only one of 80 typical samples, the tool's seed 1008 outside the band, uses a coarse step. Moving the fine steps up by a code would cost the fast corners' reach at code 15 (row O4).
+     - tests/test_trim.py (test_spread_budget_just_either_side, test_typical_step_takes_the_largest_in_both_orders, test_trimmed_spread_by_hand), and the fault list of design/trim_report.txt.
+
+11 Review of the R2 rule's band
+===============================
+
+The band of finding O3, in its first form of one whole code either side of the drawn code, and the fallback of finding O4 were given to a reader who had no part in them, with the trim issue's requirements, the specification and the change only. Each finding was shown with ngspice runs of copies of netlist/solref_vref.spice or of the ref bench's procedure, and every run used one thread. The rows below give each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The band held whole codes, so a die whose resistors had moved apart by a third of the joint 3-sigma crossing was sent back to code 8. At ss, typical resistors and 0.95 V with rppd up at 0.4 of the crossing (rhigh -7.1%, rppd +2.8%) the ref bench's procedure gave 115.5 ppm/C with the band and 65.0 ppm/C without it.
+     - high
+     - The band is set on the continuous position of the rule's target, the typical seeds' mean of 8.347 with 2.5 sigma (0.872) either side. On the reader's runs the dies at positions 7.01 (tt), 7.05 (ss) and 9.45 (tt), a third of the crossing, now keep the nearest code (30.2, 55.9 and 49.4 ppm/C, the tool's estimates), while tt at a fifth of the rhigh-up crossing (position 9.00) is held at code 8 with 64.5 ppm/C against 28.7.
+     - tests/test_trim.py (test_band_keeps_the_drawn_code_near_its_centre, test_band_edge_in_both_directions), tests/test_ref_bench.py (test_position_past_the_band_keeps_the_nearest_code), and the rule applied to the reader's ngspice runs.
+   * - B2
+     - The fallback set the nearest code whenever the R4 search at the drawn code ended on code 0 or 15, even where that code moved VREF further from 0.5 V. On the coded stand-in with the nearest code 7 and VREF low the bench gave 0.4821 V, where code 8 gives 0.4976 V.
+     - medium
+     - The fallback takes the nearest code only when it lies above the drawn code after a search that ended on code 15, or below it after one that ended on code 0.
+     - tests/test_trim.py (test_fallback_only_towards_the_target, both directions at both ends), and tests/test_ref_bench.py (test_search_at_the_ladder_end_keeps_the_drawn_code_when_the_nearest_lowers_vref).
+   * - B3
+     - The band of whole codes was the largest deviation over 40 seeds, set by one seed at code 7, and another set of 40 seeds would give a band of 2 about 7% of the time.
+     - low
+     - Fixed with B1. The band is a mean and a sigma of 40 positions, not a largest deviation.
+     - tests/test_trim.py (test_band_fitted_on_dies_by_hand).
+   * - B4
+     - design/trim_compare.txt predated the band.
+     - low
+     - Written again by python -m solref trim-compare from the ref bench's run of the present procedure.
+     - design/trim_compare.txt.
+   * - B5
+     - The report's 27 C spread of the judged samples took the population sigma, and the step budget the sample sigma.
+     - low
+     - Both take the sample sigma. The figure reads 0.00351.
+     - design/trim_report.txt.
+   * - B6
+     - No fault in the R4 decoder with gates of L 10 um. At ss, wcs resistors, -40 C and 0.95 V every switch gate decodes over all sixteen codes, closed gates at 0.9499 V or more and open ones at 91 uV or less, and in a 10 us supply ramp the gates reached 90% by 9.8 us. The ramp started from the operating point at 0.95 V, not from every node at 0 V.
+     - low
+     - None needed.
+     - The reader's runs, and the startup bench at every corner (24 of 24 started).
+   * - B7
+     - At ff, wcs resistors and 1.32 V, which is no signoff corner, one of twelve mismatch seeds (3011) reads 137.0 ppm/C under both rules, and its best code, 6, gives 72.6 ppm/C. ff_hot_low meets the vref row only through the fallback, with 1.3 mV to spare, and no ff_hot mismatch sample was run.
+     - medium
+     - Not fixed. Both are the R4 range and the rule's reach named in findings R3 and V1, not the band's doing.
+     - signoff/pending's solref-open:trim row.

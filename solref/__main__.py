@@ -12,6 +12,11 @@ from . import characterise, model, ngspice, sizing
 LIMITS = sizing.ROOT / "signoff" / "solref.limits.toml"
 
 
+def absolute(text):
+    """A run folder as an absolute path, since the decks written into it name their netlists by it."""
+    return str(Path(text).resolve())
+
+
 def first_sizes(arguments):
     path = Path(arguments.output)
     first = sizing.Sizing()
@@ -177,6 +182,36 @@ def trim_compare(arguments):
     print(f"wrote {arguments.report}")
 
 
+def trim_benchmark(arguments):
+    from . import benchmark, trim
+
+    found = {die.name: die for die in trim.dies(model.read_corners(arguments.limits), ())}
+    if arguments.corner not in found:
+        raise trim.TrimError(f"no die {arguments.corner}; the dies are {', '.join(found)}")
+    try:
+        netlist_text = Path(arguments.netlist).read_text()
+    except OSError as error:
+        raise trim.TrimError(f"{arguments.netlist}: can't be read ({error.strerror})") from None
+    outcome = benchmark.run(found[arguments.corner], netlist_text, trim.load(arguments.trim), arguments.work, arguments.kit,
+                            arguments.jobs, progress=print)
+    text = benchmark.report_text(outcome)
+    print(text, end="")
+    sizing.write_all([(arguments.report, text)])
+    print(f"wrote {arguments.report}")
+    if outcome.tool != outcome.exhaustive:
+        raise trim.TrimError(f"the tool's codes {outcome.tool} differ from the exhaustive codes {outcome.exhaustive}")
+
+
+def offset_shares(arguments):
+    from . import offset
+
+    shares, _, text = offset.study(arguments.netlist, arguments.trim, arguments.work, arguments.kit, jobs=arguments.jobs,
+                                   progress=print)
+    print(text, end="")
+    sizing.write_all([(arguments.report, text)])
+    print(f"wrote {arguments.report}")
+
+
 def positive(text):
     try:
         value = int(text)
@@ -205,7 +240,7 @@ def main(argv=None):
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=characterise.WORKERS, help="ngspice runs at once (default: the cores)")
     command.add_argument("--output", default=str(characterise.DEVICES))
-    command.add_argument("--work", default=str(characterise.WORK))
+    command.add_argument("--work", type=absolute, default=str(characterise.WORK))
     command.add_argument("--sizing", default=str(sizing.SIZING))
     command.set_defaults(run=characterise_devices)
 
@@ -238,7 +273,7 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", default=str(sizing.ROOT / "build" / "loop"))
+    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "loop"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "loop_report.txt"))
     command.add_argument("--reuse", action="store_true", help="read conditions whose folder under --work holds a finished run of the same deck")
     command.set_defaults(run=loop_compensation)
@@ -253,7 +288,7 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", default=str(sizing.ROOT / "build" / "ramp"))
+    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "ramp"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "ramp_report.txt"))
     command.add_argument("--write-failing", action="store_true",
                          help="write the report although MS1's leakage check fails or a case is unsolved, the faults listed in it; "
@@ -267,7 +302,7 @@ def main(argv=None):
     command.add_argument("--limits", default=str(LIMITS))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", default=str(sizing.ROOT / "build" / "trim"))
+    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "trim"))
     command.add_argument("--output", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "trim_report.txt"))
     command.add_argument("--bench", action="append", help="a bench that carries the procedure; the ref, startup and step benches when left out")
@@ -281,6 +316,26 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "trim_compare.txt"))
     command.set_defaults(run=trim_compare)
+
+    command = commands.add_parser("trim-benchmark", help="the trim tool's codes against a sweep of all 256 code pairs at one die")
+    command.add_argument("--corner", default="tt", help="a signoff corner or crossing (default: tt)")
+    command.add_argument("--netlist", default=str(sizing.ROOT / "netlist" / "solref_vref.spice"))
+    command.add_argument("--limits", default=str(LIMITS))
+    command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
+    command.add_argument("--kit", default="ihp-sg13g2")
+    command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
+    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "benchmark"))
+    command.add_argument("--report", default=str(sizing.ROOT / "design" / "trim_benchmark.txt"))
+    command.set_defaults(run=trim_benchmark)
+
+    command = commands.add_parser("offset", help="each matched group's share of VREF mismatch, against mismatch samples")
+    command.add_argument("--netlist", default=str(sizing.ROOT / "netlist" / "solref_vref.spice"))
+    command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
+    command.add_argument("--kit", default="ihp-sg13g2")
+    command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
+    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "offset"))
+    command.add_argument("--report", default=str(sizing.ROOT / "design" / "offset_report.txt"))
+    command.set_defaults(run=offset_shares)
 
     arguments = parser.parse_args(argv)
     try:

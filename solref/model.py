@@ -139,6 +139,8 @@ class Mismatch:
     """Pelgrom coefficients of one MOS type from the kit's mismatch library."""
     vt_v_um: float        # sigma of VT times sqrt(W L / um2)
     factor_um: float      # relative sigma of the mobility factor times sqrt(W L / um2)
+    width_um: float = 0.0 # sigma of each device's drawn width
+    length_um: float = 0.0 # sigma of each device's drawn length
 
     def vgs_sigma(self, area_um2, slope_v):
         """Sigma of VGS at a fixed current, where slope_v is dVGS/d ln(I)."""
@@ -152,11 +154,11 @@ def read_mismatch(kind, kit="ihp-sg13g2"):
     except OSError as error:
         raise ModelError(f"{path}: can't be read ({error})") from None
     values = []
-    for name in ("delvto", "factuo"):
+    for name, scale in (("delvto", 1.0), ("factuo", 1.0), ("dw", 1e6), ("dl", 1e6)):
         match = re.search(rf"(?im)^\s*\.param\s+sg13g2_lv_{kind}_{name}_mm\s*=\s*([-+.\deE]+)", text)
         if not match:
             raise ModelError(f"{path}: no sg13g2_lv_{kind}_{name}_mm")
-        values.append(kit_number(match[1], path, f"sg13g2_lv_{kind}_{name}_mm"))
+        values.append(kit_number(match[1], path, f"sg13g2_lv_{kind}_{name}_mm") * scale)
     return Mismatch(*values)
 
 

@@ -41,6 +41,8 @@ SIGMA_REACH    = 3.0
 ON_LEAST_V     = 0.3
 
 CROSSING_SIGMA = 3.0
+SPREAD_BUDGET  = 0.004
+BAND_SIGMAS    = 2.5
 
 
 class TrimError(model.ModelError):
@@ -88,11 +90,11 @@ def set_code(name, variable, vdd):
     return "\n".join(lines)
 
 
-DECK = """\
-* solref_vref trim runs at {name}
+HEADER = """\
+* solref_vref {title}
 .lib "{models}/cornerMOSlv.lib" mos_{process}{mismatch}
 .lib "{models}/cornerMOShv.lib" mos_{process}{mismatch}
-.lib "{models}/cornerRES.lib" res_{res}{mismatch}
+.lib "{models}/cornerRES.lib" res_{res}{resistor_mismatch}
 .lib "{models}/cornerCAP.lib" cap_typ
 {seed}
 .include "{netlist}"
@@ -102,7 +104,10 @@ xdut vdd 0 vref ibias r2_0 r2_1 r2_2 r2_3 r4_0 r4_1 r4_2 r4_3 solref_vref
 vtap ibias tap 0
 xload tap tap 0 0 sg13_lv_nmos w=0.3u l=10u
 .nodeset v(vref)=0.5
-.control
+"""
+
+DECK = """\
+{header}.control
 set num_threads=1
 option rshunt=1e12
 let r4 = {probe_r4}
@@ -138,16 +143,23 @@ end
 """
 
 
-def deck(die, netlist_path, kit):
+def header(die, netlist_path, kit, title, codes=(0, 0), resistor_mismatch=True):
+    """The lines of a deck up to its control block: the die's models, the netlist placed, and its trim inputs at codes."""
     models = ngspice.kit_root(kit) / ngspice.MODELS
+    mismatch = "_mismatch" if die.seed else ""
+    bits = "\n".join(f"v{name}_{bit} {name}_{bit} 0 {die.vdd * (code >> bit & 1):g}"
+                     for name, code in zip(("r2", "r4"), codes) for bit in range(4))
+    return HEADER.format(title=title, models=models, process=die.process, res=die.res, mismatch=mismatch,
+                         resistor_mismatch=mismatch if resistor_mismatch else "", seed=f".option seed={die.seed}" if die.seed else "",
+                         netlist=netlist_path, vdd=die.vdd, bits=bits)
+
+
+def deck(die, netlist_path, kit):
     count = int(round((HIGH_C - LOW_C) / STEP_C)) + 1
-    bits = "\n".join(f"v{name}_{bit} {name}_{bit} 0 0" for name in ("r2", "r4") for bit in range(4))
     probes = "\n".join(PROBE.format(code=code, set_r2=set_code("r2", "r2", die.vdd), low=LOW_C, high=HIGH_C, step=STEP_C, count=count)
                        for code in R2_PROBES)
-    return DECK.format(name=die.name, models=models, process=die.process, res=die.res, vdd=die.vdd,
-                       mismatch="_mismatch" if die.seed else "", seed=f".option seed={die.seed}" if die.seed else "",
-                       netlist=netlist_path, bits=bits, probe_r4=PROBE_R4, set_r4=set_code("r4", "r4", die.vdd),
-                       probes=probes, codes=" ".join(str(code) for code in range(CODES)))
+    return DECK.format(header=header(die, netlist_path, kit, f"trim runs at {die.name}"), probe_r4=PROBE_R4,
+                       set_r4=set_code("r4", "r4", die.vdd), probes=probes, codes=" ".join(str(code) for code in range(CODES)))
 
 
 # ---------------------------------------------------------------------------
@@ -250,11 +262,49 @@ def fit(measured_dies, ratios):
     return [float(value) for value in coefficients]
 
 
-def rule_code(coefficients, die, ratios):
-    """The code whose R2 share is nearest the fitted target, the lower code where two are equal."""
+def position(target, found):
+    """Where the target falls on the codes' shares, as a code with a fraction, held to the first and last code."""
+    if any(found[code + 1] <= found[code] for code in range(CODES - 1)):
+        raise TrimError("the R2 shares do not rise with the code")
+    if target <= found[0]:
+        return 0.0
+    if target >= found[CODES - 1]:
+        return float(CODES - 1)
+    code = max(code for code in range(CODES - 1) if found[code] <= target)
+    return code + (target - found[code]) / (found[code + 1] - found[code])
+
+
+def rule_code(coefficients, die, ratios, drawn=None, band=None):
+    """The code whose R2 share is nearest the fitted target, the lower code where two are equal.
+
+    With a band (centre, width), a target whose position lies within width
+    of centre gives the drawn code. At the pins an amplifier offset looks like
+    a process shift (review finding E4), and the band holds the scatter that
+    the offset alone gives. Where the R4 search at the drawn code ends on the
+    ladder's last code and the nearest code lies above it, or on the first
+    code and the nearest lies below, the nearest code stands, because it
+    moves VREF towards the target.
+    """
     target = float(numpy.dot(coefficients, features(die)))
     found = shares(die, ratios)
-    return min(range(CODES), key=lambda code: (abs(found[code] - target), code))
+    nearest = min(range(CODES), key=lambda code: (abs(found[code] - target), code))
+    if drawn is None or band is None:
+        return nearest
+    centre, width = band
+    if abs(position(target, found) - centre) > width:
+        return nearest
+    r4 = pick_r4(ladder_at(die, ratios, drawn))
+    if (r4 == CODES - 1 and nearest > drawn) or (r4 == 0 and nearest < drawn):
+        return nearest
+    return drawn
+
+
+def fit_band(coefficients, members, ratios):
+    """The band's centre and width: the mean position of the typical samples, and BAND_SIGMAS of their scatter."""
+    if len(members) < 3:
+        raise TrimError(f"the R2 rule's band needs three or more typical samples to fit on, not {len(members)}")
+    found = [position(float(numpy.dot(coefficients, features(die))), shares(die, ratios)) for die in members]
+    return float(numpy.mean(found)), BAND_SIGMAS * float(numpy.std(found, ddof=1))
 
 
 # ---------------------------------------------------------------------------
@@ -305,6 +355,38 @@ def check_ladder(ladders, typical_codes, needed):
     return faults
 
 
+def trimmed_spread(members, codes, ratios):
+    """Sample sigma over mean of VREF at the coldest and hottest points after an ideal 27 C trim, each die at its R2 code."""
+    if len(members) != len(codes) or len(members) < 2:
+        raise TrimError(f"the trimmed spread needs two or more dies with a code each, not {len(members)} and {len(codes)}")
+    ends = []
+    for die, code in zip(members, codes):
+        a, b = split(die.sweeps[0], die.sweeps[1], ratios)
+        trimmed = (a + b * ratios[code]) / vref_27(die, ratios, code)
+        ends.append((trimmed[0], trimmed[-1]))
+    table = numpy.array(ends)
+    return tuple(float(value) for value in table.std(axis=0, ddof=1) / table.mean(axis=0))
+
+
+def typical_step(ladder, typical_codes):
+    """The largest step of the ladder between the least and greatest code that the typical samples chose."""
+    low, high = min(typical_codes), max(typical_codes)
+    found = steps(ladder)[low:high]
+    return max(found) if found else 0.0
+
+
+def spread_budget(step, residual):
+    """The step's uniform sigma and the residual after an ideal 27 C trim, added as root sum."""
+    return math.hypot(step / math.sqrt(12), residual)
+
+
+def spread_faults(budget):
+    """The ends at which the step and the residual together exceed the spread budget."""
+    return [f"spread budget: {budget[end] * 100:.3f}% at the {end} end, over {SPREAD_BUDGET * 100:g}% "
+            f"(step {budget['step'] * 100:.2f}%, residual {budget['residual_' + end] * 100:.3f}%)"
+            for end in ("cold", "hot") if budget[end] > SPREAD_BUDGET]
+
+
 def covered_sigma(crossing_v, typical_v, ladder, target=TARGET_V):
     """The joint crossing, in sigma, that codes 1 to 14 still bring to the target.
 
@@ -333,9 +415,18 @@ def load(path):
         raise TrimError(f"{path}: can't be read ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise TrimError(f"{path}: not JSON ({error})") from None
-    for key in ("generator", "r2_probes", "probe_r4", "coefficients", "g"):
+    for key in ("generator", "r2_probes", "probe_r4", "coefficients", "g", "drawn", "band"):
         if key not in table:
             raise TrimError(f"{path}: has no {key}")
+    drawn, band = table["drawn"], table["band"]
+    if not isinstance(drawn, int) or isinstance(drawn, bool) or not 0 <= drawn < CODES:
+        raise TrimError(f"{path}: drawn code {drawn!r} is not a code from 0 to {CODES - 1}")
+    if not isinstance(band, list) or len(band) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                               and math.isfinite(value) for value in band) \
+            or not 0 <= band[0] <= CODES - 1 or band[1] < 0:
+        raise TrimError(f"{path}: band {band!r} is not a centre from 0 to {CODES - 1} and a width of 0 or more")
+    table["band"] = tuple(float(value) for value in band)
+    table["g"] = numpy.array(table["g"], dtype=float)
     if len(table["coefficients"]) != 3 or len(table["g"]) != CODES:
         raise TrimError(f"{path}: the rule needs 3 coefficients and {CODES} conductance ratios")
     return table
@@ -410,11 +501,13 @@ def derive(corners, resistors, sizing, netlist_text, work, kit, own_seeds=OWN_SE
     judged = run_dies([Die(f"tt_sample_{seed}", "tt", "typ", 1.2, seed=seed) for seed in judge_seeds],
                       netlist_text, Path(work) / "judge", kit, jobs, progress, reuse)
     coefficients = fit(fitted, ratios)
+    drawn = sizing.r2_code
+    band = fit_band(coefficients, [die for die in fitted if die.name.startswith("tt_seed_")], ratios)
 
     rows = []
     for group, members in (("fit", fitted), ("judge", judged)):
         for die in members:
-            code = rule_code(coefficients, die, ratios)
+            code = rule_code(coefficients, die, ratios, drawn, band)
             best = best_code(die, ratios)
             tcs = tc_by_code(die, ratios)
             ladder = ladder_at(die, ratios, code)
@@ -436,14 +529,19 @@ def derive(corners, resistors, sizing, netlist_text, work, kit, own_seeds=OWN_SE
 
     typical_v = next(row["vref_probe_v"] for row in rows if row["die"] == "tt")
     tt_ladder = next(row["ladder"] for row in rows if row["die"] == "tt")
+    step = typical_step(tt_ladder, [row["r4_code"] for row in typical])
+    residual = trimmed_spread(judged, [row["r2_code"] for row in rows if row["group"] == "judge"], ratios)
+    budget = {"step": step, "residual_cold": residual[0], "residual_hot": residual[1],
+              "cold": spread_budget(step, residual[0]), "hot": spread_budget(step, residual[1])}
+    faults += spread_faults(budget)
     crossings = {row["die"]: covered_sigma(row["vref_probe_v"], typical_v, tt_ladder) for row in rows if row["die"].startswith("tt_r")}
     switch_rows = []
     if hot is not None:
         switch_rows, switch_faults = switch_report(switches(resistors, sizing, hot), sizing, kit, work)
         faults = switch_faults + faults
     table = {"generator": "python -m solref trim", "r2_probes": list(R2_PROBES), "probe_r4": PROBE_R4, "switches": switch_rows,
-             "coefficients": coefficients, "g": [float(value) for value in ratios], "sigma_log_vref": sigma,
-             "covered_sigma": crossings, "rows": [{key: value for key, value in row.items() if key != "ladder"} for row in rows]}
+             "coefficients": coefficients, "drawn": drawn, "band": list(band), "g": [float(value) for value in ratios], "sigma_log_vref": sigma,
+             "covered_sigma": crossings, "budget": budget, "rows": [{key: value for key, value in row.items() if key != "ladder"} for row in rows]}
     return table, rows, faults
 
 
@@ -456,9 +554,12 @@ def report_text(table, rows, faults):
         "",
         f"VREF at 27 C at R2 codes {R2_PROBES[0]} and {R2_PROBES[1]} with R4 at code {PROBE_R4}, and the bias tap current at the second,",
         "give the R2 share of the branch current at every code. The rule takes the code whose share is nearest",
-        f"{table['coefficients'][0]:+.5f} {table['coefficients'][1]:+.5f}·ln(I/100 nA) {table['coefficients'][2]:+.5f}·ln(VREF/I/1 MOhm).",
-        "It was fitted on the signoff corners, the two crossings and the tool's own 40 seeds, and is judged on the",
-        "signoff's 40 seeds, which the fit did not see. The table gives each die's codes, its box TC at the rule's R2",
+        f"{table['coefficients'][0]:+.5f} {table['coefficients'][1]:+.5f}·ln(I/100 nA) {table['coefficients'][2]:+.5f}·ln(VREF/I/1 MOhm),",
+        f"and gives the drawn code {table['drawn']} where the target's position on the codes lies within {table['band'][1]:.3f} of {table['band'][0]:.3f}.",
+        "Where the R4 search at the drawn code then ends on its last code and the nearest code lies above the drawn",
+        "one, or on its first code and the nearest lies below, the nearest code stands. The target was fitted on the",
+        "signoff corners, the two crossings and the tool's own 40 seeds, the band on the own seeds alone (their mean",
+        f"position and {BAND_SIGMAS:g} sigma of it), and both are judged on the signoff's 40 seeds, which neither saw. The table gives each die's codes, its box TC at the rule's R2",
         "code and at the best R2 code, and VREF at 27 C after the R4 search.",
         "",
         f"{'group':<6} {'die':<22} {'R2':>3} {'best':>5} {'tc ppm/C':>9} {'best tc':>8} {'R4':>3} {'VREF V':>8}",
@@ -471,12 +572,19 @@ def report_text(table, rows, faults):
         worst = max(judged, key=lambda row: (row["tc_ppm"], row["die"]))
         lines += ["", f"Judged samples: worst box TC {worst['tc_ppm']:.1f} ppm/C ({worst['die']}), "
                       f"{sum(row['r2_code'] == row['r2_best'] for row in judged)} of {len(judged)} at their best R2 code."]
-        spread = numpy.std([row["vref_v"] for row in judged]) / numpy.mean([row["vref_v"] for row in judged])
+        spread = numpy.std([row["vref_v"] for row in judged], ddof=1) / numpy.mean([row["vref_v"] for row in judged])
         lines.append(f"VREF at 27 C after the R4 search over the judged samples: sigma/mean {spread:.5f}.")
     lines += ["", "2. R4 ladder", "",
               f"Untrimmed sigma of ln VREF over the typical samples: {table['sigma_log_vref']:.5f}."]
     for name, sigma in sorted(table["covered_sigma"].items()):
         lines.append(f"Crossing {name}: the ladder covers it to {sigma:.2f} sigma (joint, {CROSSING_SIGMA:g} sigma needed).")
+    budget = table.get("budget")
+    if budget:
+        lines += [f"The largest step between the codes that the typical samples chose is {budget['step'] * 100:.2f}%. With the",
+                  "judged samples' sigma/mean after an ideal 27 C trim at their rule's R2 code, the root sum of step/sqrt(12)",
+                  f"and that residual is {budget['cold'] * 100:.3f}% at -40 C (residual {budget['residual_cold'] * 100:.3f}%) and "
+                  f"{budget['hot'] * 100:.3f}% at 125 C (residual {budget['residual_hot'] * 100:.3f}%),",
+                  f"against a budget of {SPREAD_BUDGET * 100:g}%."]
     if table.get("switches"):
         lines += ["", "3. Switches", ""] + switch_text(table["switches"])
     lines += ["", "4. Faults", ""]
@@ -550,29 +658,77 @@ while code < 16
   end
   let code = code + 1
 end
+set r2_nearest = "$&r2"
 set r2_code = "$&r2"
-foreach bit 0 1 2 3
-  let level = floor($r2_code / 2^$bit) - 2 * floor($r2_code / 2^($bit + 1))
-  alter er2_$bit gain = $&level
+
+* where the target falls on the codes' shares
+let position = 0
+if target >= share[15]
+  let position = 15
 end
+let code = 0
+while code < 15
+  if target >= share[code]
+    if target < share[code + 1]
+      let position = code + (target - share[code]) / (share[code + 1] - share[code])
+    end
+  end
+  let code = code + 1
+end
+
+* A position within the band gives the drawn code, and R4 is searched there.
+* Where that search ends on its last code and the nearest code lies above the
+* drawn one, or on its first code and the nearest lies below, the nearest
+* code is set and R4 searched again. Every op makes a new plot, so whatever
+* crosses one is held in set variables.
+if abs(position - $rule_centre) <= $rule_width
+  set r2_code = $rule_drawn
+end
+set again = 1
+foreach pass 1 2
+  if $again = 1
+    foreach bit 0 1 2 3
+      let level = floor($r2_code / 2^$bit) - 2 * floor($r2_code / 2^($bit + 1))
+      alter er2_$bit gain = $&level
+    end
 
 * R4: the code whose VREF at 27 C is closest to 0.5 V, the lower on a tie.
 * The distance is kept in whole microvolts, which a set variable holds exactly.
-set r4_code = 0
-set closest = 1000000
-foreach r4 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach bit 0 1 2 3
-    let level = floor($r4 / 2^$bit) - 2 * floor($r4 / 2^($bit + 1))
-    alter er4_$bit gain = $&level
-  end
-  op
-  if v(vref) < 0.3
-    echo "Error: VREF at R4 code $r4 is below 0.3 V, the zero-current state"
-  end
-  let away = floor(abs(v(vref) - 0.5) * 1e6 + 0.5)
-  if away < $closest
-    set closest = "$&away"
-    set r4_code = $r4
+    set r4_code = 0
+    set closest = 1000000
+    foreach r4 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach bit 0 1 2 3
+        let level = floor($r4 / 2^$bit) - 2 * floor($r4 / 2^($bit + 1))
+        alter er4_$bit gain = $&level
+      end
+      op
+      if v(vref) < 0.3
+        echo "Error: VREF at R4 code $r4 is below 0.3 V, the zero-current state"
+      end
+      let away = floor(abs(v(vref) - 0.5) * 1e6 + 0.5)
+      if away < $closest
+        set closest = "$&away"
+        set r4_code = $r4
+      end
+    end
+    set again = 0
+    set towards = 0
+    if $r4_code = 15
+      if $r2_nearest > $r2_code
+        set towards = 1
+      end
+    end
+    if $r4_code = 0
+      if $r2_nearest < $r2_code
+        set towards = 1
+      end
+    end
+    if $pass = 1
+      if $towards = 1
+        set r2_code = $r2_nearest
+        set again = 1
+      end
+    end
   end
 end
 foreach bit 0 1 2 3
@@ -586,7 +742,8 @@ def rule_block(table):
     """The procedure's control lines with the table's rule, between the markers."""
     lines = [BEGIN, "* written by python -m solref trim from design/trim.json",
              f"set rule_probe_1 = {table['r2_probes'][0]}", f"set rule_probe_2 = {table['r2_probes'][1]}",
-             f"set rule_probe_r4 = {table['probe_r4']}"]
+             f"set rule_probe_r4 = {table['probe_r4']}", f"set rule_drawn = {table['drawn']}",
+             f"set rule_centre = {table['band'][0]:.9g}", f"set rule_width = {table['band'][1]:.9g}"]
     lines += [f"set rule_c{index} = {value:.9g}" for index, value in enumerate(table["coefficients"])]
     lines.append("set rule_g = \"" + " ".join(f"{value:.9g}" for value in table["g"]) + "\"")
     lines.append(PROCEDURE.format().rstrip("\n"))

@@ -238,8 +238,9 @@ def test_wrong_kit_fails():
 # ---------------------------------------------------------------------------
 
 def test_mismatch_from_the_kit():
-    assert model.read_mismatch("nmos") == model.Mismatch(0.0039, 0.005)
-    assert model.read_mismatch("pmos") == model.Mismatch(0.0022, 0.0033)
+    # widths and lengths in the kit's metres, read as um
+    assert model.read_mismatch("nmos") == pytest.approx(model.Mismatch(0.0039, 0.005, 0.004, 0.002))
+    assert model.read_mismatch("pmos") == pytest.approx(model.Mismatch(0.0022, 0.0033, 0.004, 0.002))
 
 
 def test_vgs_sigma_by_hand():
@@ -252,11 +253,14 @@ def test_vgs_sigma_by_hand():
 @pytest.mark.parametrize("old, new, message", [
     (".param sg13g2_lv_nmos_factuo_mm", ".param sg13g2_lv_nmos_factor_mm", "no sg13g2_lv_nmos_factuo_mm"),
     (".param sg13g2_lv_nmos_delvto_mm", "* sg13g2_lv_nmos_delvto_mm", "no sg13g2_lv_nmos_delvto_mm"),
+    (".param sg13g2_lv_nmos_dw_mm      = 4e-9", ".param sg13g2_lv_nmos_dw_mm      = 4e-9e", "sg13g2_lv_nmos_dw_mm = 4e-9e is not a number"),
+    (".param sg13g2_lv_pmos_dl_mm", "* sg13g2_lv_pmos_dl_mm", None),
 ])
 def test_missing_mismatch_parameter_fails(kit_copy, old, new, message):
     edit(kit_copy / "sg13g2_moslv_mismatch.lib", old, new)
-    with pytest.raises(model.ModelError, match=message):
-        model.read_mismatch("nmos")
+    kind = "pmos" if message is None else "nmos"
+    with pytest.raises(model.ModelError, match=message or "no sg13g2_lv_pmos_dl_mm"):
+        model.read_mismatch(kind)
 
 
 def test_missing_mismatch_file_fails(kit_copy):

@@ -101,3 +101,91 @@ def test_zero_current_state_voids_the_run(root, cases, tmp_path):
     """A stand-in whose VREF sits at 0.1 V, as in the zero-current state, must print an error."""
     with pytest.raises(ngspice.SimulationError, match="zero-current state"):
         bench(root, cases, tmp_path, level=0.1)
+
+
+# ---------------------------------------------------------------------------
+# R2 rule, band and R4 search on a stand-in that follows its codes
+# ---------------------------------------------------------------------------
+
+def coded(root, cases, tmp_path, where, a):
+    """The bench on tests/cases/ref/coded.spice, its bias current set so that the rule's target sits at position where."""
+    from solref import trim
+    table = trim.load(root / "design" / "trim.json")
+    g, (c0, c1, c2) = [float(value) for value in table["g"]], table["coefficients"]
+    first, second = table["r2_probes"]
+    b = 0.2
+    probe = a + b * g[second]
+    shares = [b * value / (a + b * value) for value in g]
+    code = min(int(where), trim.CODES - 2)
+    share = shares[code] + (where - code) * (shares[code + 1] - shares[code])
+    # the target c0 + c1 ln(I / 100 nA) + c2 ln(VREF / I / 1 MOhm) set to that share
+    log_current = (share - c0 + c1 * math.log(1e-7) - c2 * math.log(probe / 1e6)) / (c1 - c2)
+    models = ngspice.kit_root(KIT) / ngspice.MODELS
+    body = (root / "benches" / "ref.sp").read_text().split("\n", 1)[1]
+    deck = f"""* ref bench on the coded stand-in
+.lib "{models}/cornerMOSlv.lib" mos_tt
+.include "{cases / 'ref' / 'coded.spice'}"
+.param a={a!r} b={b!r} g4={g[first]!r} g12={g[second]!r} bias={math.exp(log_current)!r}
+{body}"""
+    values = ngspice.run(deck, tmp_path / "run", KIT)
+    return int(values["r2_code"][-1]), int(values["r4_code"][-1])
+
+
+def line(table, code):
+    """The stand-in's g, on the line through the table's g at the two probe codes."""
+    first, second = table["r2_probes"]
+    return float(table["g"][first] + (table["g"][second] - table["g"][first]) * (code - first) / (second - first))
+
+
+def level_for(table, code, vref):
+    """The stand-in's a for which VREF at the R2 code and R4 code 8 is vref, with b = 0.2."""
+    return vref - 0.2 * line(table, code)
+
+
+def closest(table, a, code):
+    return min(range(16), key=lambda r4: (abs((a + 0.2 * line(table, code)) * (1 + 0.01 * (r4 - 8)) - 0.5), r4))
+
+
+@pytest.fixture(scope="module")
+def table(root):
+    from solref import trim
+    found = trim.load(root / "design" / "trim.json")
+    assert found["band"][1] > 0.5
+    return found
+
+
+@pytest.mark.parametrize("side", [-0.99, 0.8])
+def test_position_within_the_band_gives_the_drawn_code(root, cases, tmp_path, table, side):
+    centre, width = table["band"]
+    where = centre + side * width
+    assert round(where) != table["drawn"]
+    assert coded(root, cases, tmp_path, where, level_for(table, table["drawn"], 0.5)) == (table["drawn"], 8)
+
+
+@pytest.mark.parametrize("side", [-1.2, 1.2])
+def test_position_past_the_band_keeps_the_nearest_code(root, cases, tmp_path, table, side):
+    centre, width = table["band"]
+    where = centre + side * width
+    r2, _ = coded(root, cases, tmp_path, where, level_for(table, table["drawn"], 0.5))
+    assert r2 == round(where)
+
+
+def test_search_at_the_ladder_end_falls_back_towards_the_target(root, cases, tmp_path, table):
+    """At the drawn code VREF is 8% low, beyond the 7% of R4 code 15, and the nearest code lies above, so it is set."""
+    centre, width = table["band"]
+    where = min(centre + 0.9 * width, table["drawn"] + 0.9)
+    nearest = round(where)
+    assert nearest == table["drawn"] + 1
+    a = level_for(table, table["drawn"], 0.46)
+    expected = closest(table, a, nearest)
+    assert 0 < expected < 15
+    assert coded(root, cases, tmp_path, where, a) == (nearest, expected)
+
+
+def test_search_at_the_ladder_end_keeps_the_drawn_code_when_the_nearest_lowers_vref(root, cases, tmp_path, table):
+    """VREF is low at the drawn code and the nearest code lies below it, which would lower VREF further."""
+    centre, width = table["band"]
+    where = centre - 0.99 * width
+    assert round(where) == table["drawn"] - 1
+    a = level_for(table, table["drawn"], 0.46)
+    assert coded(root, cases, tmp_path, where, a) == (table["drawn"], 15)

@@ -102,6 +102,49 @@ def test_covered_sigma_by_hand():
 
 
 # ---------------------------------------------------------------------------
+# Step and residual budget
+# ---------------------------------------------------------------------------
+
+def test_trimmed_spread_by_hand():
+    """Two dies at the second probe code, sloped either way: after the 27 C trim they part by the slope times the span."""
+    slope = 20e-6
+    members = [die("a", 0.5, 0.6, 1e-7, slope=slope), die("b", 0.5, 0.6, 1e-7, slope=-slope)]
+    cold, hot = trim.trimmed_spread(members, [12, 12], RATIOS)
+    assert cold == pytest.approx(math.sqrt(2) * slope * 67 / 0.6, rel=1e-6)
+    assert hot == pytest.approx(math.sqrt(2) * slope * 98 / 0.6, rel=1e-6)
+
+
+def test_trimmed_spread_of_one_die_fails():
+    with pytest.raises(trim.TrimError, match="two or more dies"):
+        trim.trimmed_spread([die("a", 0.5, 0.6, 1e-7)], [12], RATIOS)
+
+
+@pytest.mark.parametrize("order", [(0.010, 0.012), (0.012, 0.010)])
+def test_typical_step_takes_the_largest_in_both_orders(order):
+    ladder = [0.45]
+    for step in [0.02, 0.02, 0.02, 0.02, 0.02, order[0], order[1], 0.02, 0.02, 0.025, 0.02, 0.02, 0.02, 0.02, 0.02]:
+        ladder.append(ladder[-1] * (1 + step))
+    assert trim.typical_step(ladder, [5, 7, 6]) == pytest.approx(0.012)
+    assert trim.typical_step(ladder, [6]) == 0.0
+
+
+@pytest.mark.parametrize("residual, faults", [(0.001999, 0), (0.002001, 2)])
+def test_spread_budget_just_either_side(residual, faults):
+    step = 0.012
+    budget = {"step": step, "residual_cold": residual, "residual_hot": residual,
+              "cold": trim.spread_budget(step, residual), "hot": trim.spread_budget(step, residual)}
+    # 1.2 % over sqrt(12) is 0.3464 %, and with 0.2 % the root sum is exactly 0.4 %
+    assert trim.spread_budget(step, 0.002) == pytest.approx(0.004, rel=1e-3)
+    assert len(trim.spread_faults(budget)) == faults
+
+
+def test_spread_budget_names_the_end_that_fails():
+    budget = {"step": 0.01, "residual_cold": 0.001, "residual_hot": 0.004, "cold": trim.spread_budget(0.01, 0.001),
+              "hot": trim.spread_budget(0.01, 0.004)}
+    assert [fault.split(" at the ")[1].split(" ")[0] for fault in trim.spread_faults(budget)] == ["hot"]
+
+
+# ---------------------------------------------------------------------------
 # TC at every code from two probes
 # ---------------------------------------------------------------------------
 
@@ -158,6 +201,90 @@ def test_rule_ignores_the_names():
            [trim.rule_code(coefficients, member, RATIOS) for member in renamed]
 
 
+def at_position(found, where):
+    """The target share at a position between codes, on the line between its two codes' shares."""
+    shares = trim.shares(found, RATIOS)
+    code = min(int(where), trim.CODES - 2)
+    return float(shares[code] + (where - code) * (shares[code + 1] - shares[code]))
+
+
+def test_position_by_hand():
+    found = die("tt", 0.5, 0.6, 1e-7)
+    shares = trim.shares(found, RATIOS)
+    assert trim.position(float(shares[6]), shares) == pytest.approx(6.0)
+    assert trim.position(float(0.75 * shares[6] + 0.25 * shares[7]), shares) == pytest.approx(6.25)
+    assert trim.position(float(shares[0]) - 0.1, shares) == 0.0
+    assert trim.position(float(shares[15]) + 0.1, shares) == 15.0
+
+
+def test_position_on_shares_that_fall_fails():
+    with pytest.raises(trim.TrimError, match="do not rise"):
+        trim.position(0.3, list(reversed(range(trim.CODES))))
+
+
+@pytest.mark.parametrize("where, band, expected", [
+    (8.9, (8.4, 0.6), 8), (7.85, (8.4, 0.6), 8), (9.1, (8.4, 0.6), 9), (7.7, (8.4, 0.6), 8), (7.6, (8.4, 0.6), 8),
+    (7.75, (8.4, 0.6), 8), (7.4, (8.4, 0.6), 7), (9.4, (8.4, 0.6), 9), (9.4, None, 9), (7.2, (8.0, 1.0), 8),
+])
+def test_band_keeps_the_drawn_code_near_its_centre(where, band, expected):
+    found = die("tt", 0.5, 0.5 + 0.08 * (RATIOS[12] - RATIOS[4]), 1e-7)
+    target = at_position(found, where)
+    assert trim.rule_code([target, 0.0, 0.0], found, RATIOS, drawn=8, band=band) == expected
+
+
+def test_band_edge_in_both_directions():
+    found = die("tt", 0.5, 0.5 + 0.08 * (RATIOS[12] - RATIOS[4]), 1e-7)
+    for where, expected in ((8.4 + 0.5999, 8), (8.4 + 0.6001, 9), (8.4 - 0.5999, 8), (8.4 - 0.6001, 8), (7.4 - 0.0001, 7)):
+        assert trim.rule_code([at_position(found, where), 0.0, 0.0], found, RATIOS, drawn=8, band=(8.4, 0.6)) == expected
+
+
+def ladder_die(level):
+    """A die whose VREF at R2 code 8 and R4 code 8 is level, its R4 ladder rising 1% a code.
+
+    Both probes are scaled alike, which leaves every code's R2 share, and so
+    every position, as it is.
+    """
+    first, second = 0.5, 0.5 + 0.08 * (RATIOS[12] - RATIOS[4])
+    ladder = tuple(1.01 ** (code - trim.PROBE_R4) for code in range(trim.CODES))
+    base = trim.Measured("tt", (first, second), 1e-7, ((), ()), ladder)
+    scale = level / trim.vref_27(base, RATIOS, 8)
+    flat = tuple([first * scale] * len(trim.temperatures()))
+    return trim.Measured("tt", (first * scale, second * scale), 1e-7, (flat, tuple([second * scale] * len(flat))), ladder)
+
+
+@pytest.mark.parametrize("level, where, expected", [
+    (0.40, 8.7, 9),   # R4 ends on code 15 and the nearest code raises VREF
+    (0.40, 7.45, 8),  # R4 ends on code 15 and the nearest code would lower it
+    (0.60, 7.45, 7),  # R4 ends on code 0 and the nearest code lowers VREF
+    (0.60, 8.7, 8),   # R4 ends on code 0 and the nearest code would raise it
+    (0.48, 8.7, 8),   # R4 ends inside the ladder
+])
+def test_fallback_only_towards_the_target(level, where, expected):
+    found = ladder_die(level)
+    target = at_position(found, where)
+    assert trim.rule_code([target, 0.0, 0.0], found, RATIOS, drawn=8, band=(8.2, 0.8)) == expected
+
+
+def test_band_without_enough_samples_fails():
+    found = die("tt", 0.5, 0.6, 1e-7)
+    with pytest.raises(trim.TrimError, match="three or more typical samples"):
+        trim.fit_band([0.3, 0.0, 0.0], [found, found], RATIOS)
+
+
+def test_band_fitted_on_dies_by_hand():
+    """Dies told apart by their bias current alone, at positions 8.0, 8.5 and 9.5 under one set of coefficients."""
+    found = die("tt", 0.5, 0.6, 1e-7)
+    base = at_position(found, 8.0)
+    members = []
+    for where in (8.0, 8.5, 9.5):
+        # the target is c0 + c1 ln(I / 100 nA), with c0 the share at position 8 and c1 = 1
+        bias = 1e-7 * math.exp(at_position(found, where) - base)
+        members.append(trim.Measured(f"tt_seed_{where}", found.probes, bias, found.sweeps, found.ladder))
+    centre, width = trim.fit_band([base, 1.0, 0.0], members, RATIOS)
+    assert centre == pytest.approx(26.0 / 3)
+    assert width == pytest.approx(trim.BAND_SIGMAS * math.sqrt(((8 - 26 / 3) ** 2 + (8.5 - 26 / 3) ** 2 + (9.5 - 26 / 3) ** 2) / 2))
+
+
 def test_rule_with_too_few_dies_fails():
     with pytest.raises(trim.TrimError, match="at least three dies"):
         trim.fit(rule_dies()[:2], RATIOS)
@@ -211,8 +338,18 @@ def test_garbled_trim_table_fails(tmp_path):
     path.write_text('{"generator": "python -m solref trim", "coefficients": [1, 2')
     with pytest.raises(trim.TrimError, match="not JSON"):
         trim.load(path)
-    path.write_text(json.dumps({"generator": "x", "r2_probes": [4, 12], "probe_r4": 8, "coefficients": [1, 2], "g": [1] * 16}))
+    whole = {"generator": "x", "r2_probes": [4, 12], "probe_r4": 8, "coefficients": [1, 2, 3], "g": [1] * 16, "drawn": 8, "band": [8.4, 0.9]}
+    path.write_text(json.dumps({**whole, "coefficients": [1, 2]}))
     with pytest.raises(trim.TrimError, match="3 coefficients"):
+        trim.load(path)
+    for key, value, message in (("drawn", 16, "not a code"), ("drawn", True, "not a code"), ("band", 1, "not a centre"),
+                                ("band", [8.4], "not a centre"), ("band", [8.4, -0.1], "not a centre"),
+                                ("band", [16.0, 0.5], "not a centre"), ("band", [8.4, "wide"], "not a centre")):
+        path.write_text(json.dumps({**whole, key: value}))
+        with pytest.raises(trim.TrimError, match=message):
+            trim.load(path)
+    path.write_text(json.dumps({key: value for key, value in whole.items() if key != "band"}))
+    with pytest.raises(trim.TrimError, match="has no band"):
         trim.load(path)
     path.write_text(json.dumps({"generator": "x"}))
     with pytest.raises(trim.TrimError, match="has no r2_probes"):
@@ -289,11 +426,12 @@ def test_bench_folder_without_runs_fails(tmp_path):
 
 
 def test_rule_block_replaces_only_the_marked_lines():
-    table = {"r2_probes": [4, 12], "probe_r4": 8, "coefficients": [0.5, 0.01, -0.02], "g": [1.0] * 16}
+    table = {"r2_probes": [4, 12], "probe_r4": 8, "coefficients": [0.5, 0.01, -0.02], "g": [1.0] * 16, "drawn": 8, "band": (8.4, 0.9)}
     text = "* head\n* begin trim procedure\nstale line\n* end trim procedure\n* tail\n"
     found = trim.with_rule(text, table)
     assert found.startswith("* head\n* begin trim procedure\n") and found.endswith("* end trim procedure\n* tail\n")
     assert "stale line" not in found and "set rule_c2 = -0.02" in found and "set rule_probe_r4 = 8" in found
+    assert "set rule_drawn = 8" in found and "set rule_centre = 8.4" in found and "set rule_width = 0.9" in found
     with pytest.raises(trim.TrimError, match="has no"):
         trim.with_rule("* head\n", table)
 
@@ -347,8 +485,9 @@ def test_vref_of_the_zero_current_state_is_refused():
 
 
 # Listed miss: the rule's R2 code leaves a fitted die over the tc row. The
-# tool estimates tt_seed_1008 at about 157 ppm/C at the rule's code 7, against
-# about 23 ppm/C at its best code, 10.
+# tool estimates tt_seed_1008 at about 158 ppm/C at the rule's code 7, against
+# about 23 ppm/C at its best code, 10. Its position on the codes, 7.27, lies
+# outside the band that the other seeds set.
 @pytest.mark.xfail(strict=True, reason="listed miss: the R2 rule leaves tt_seed_1008 over 100 ppm/C")
 def test_rule_keeps_every_die_within_the_tc_row(root):
     table = trim.load(root / "design" / "trim.json")

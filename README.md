@@ -40,7 +40,7 @@ The search of `python -m solref solve` over unit geometry, unit count, diode cur
 | Worst supply, VREF held at 0.500 V | 1.18 uA |
 | Least VGS2 at 125 C | 114.7 mV at ff_cold_high_rhigh, against 3·VT of 102.9 mV |
 
-The ref bench on the schematic (`signoff sim signoff/solref.toml ref --schematic`), which runs the 27 C trim procedure of section 5 on every corner before it measures, gives 27.7 to 86.9 ppm/C over the eight corners, worst at ff_cold_high_rhigh, VREF of 0.494 to 0.504 V at 27 C and idd at most 1.25 uA. At the nominal codes, untrimmed, VREF spans 0.416 to 0.570 V.
+The ref bench on the schematic (`signoff sim signoff/solref.toml ref --schematic`), which runs the 27 C trim procedure of section 5 on every corner before it measures, gives 27.8 to 87.1 ppm/C over the eight corners, worst at ff_cold_high_rhigh, VREF of 0.494 to 0.504 V at 27 C and idd at most 1.22 uA. At the nominal codes, untrimmed, VREF spans 0.416 to 0.570 V.
 
 The kit's corners move rhigh and rppd together, but its statistical library varies them apart. The tool therefore also runs two crossings at every MOS section, with rhigh at +17.7% and rppd at -7.0% and the reverse (a joint 3-sigma contour). With one R2 value these reach 280 ppm/C in the search, and with the R2 code chosen per die 57.5 ppm/C, which is why the R2 code is trimmed on every die.
 
@@ -50,22 +50,37 @@ R2A and R2B each end in a binary string of 8, 4, 2 and 1 trim units (one rhigh a
 
 The trim tool's report (design/trim_report.txt, section 3) gives each switch's on-resistance at ss, -40 C and a 0.95 V gate against 1% of its segment, and its leakage at ff and 125 C against 1% of the branch current. Every switch meets both, the nearest being R2 bit 3's leakage of 0.73 nA against 1.89 nA.
 
-The TRIM inputs are static CMOS levels. The R4 decoder is built of thin-oxide gates, whose leakage is part of the idd row. A bench of solref_vref needs `option rshunt=1e12`, as benches/ref.sp has, because ngspice's operating point otherwise fails at some codes and falls to the zero-current state (doc/design_review.rst, finding T3).
+The TRIM inputs are static CMOS levels. The R4 decoder is built of thin-oxide gates of W 0.15 um and L 10 um, whose leakage is part of the idd row. With gates of L 0.5 um the supply at ff, 125 C and 1.32 V read 1.593 uA at R2 code 12 and R4 code 0, and with L 10 um it reads 1.336 uA (ngspice operating points of netlist/solref_vref.spice, doc/design_review.rst, finding O5). A bench of solref_vref needs `option rshunt=1e12`, as benches/ref.sp has, because ngspice's operating point otherwise fails at some codes and falls to the zero-current state (doc/design_review.rst, finding T3).
 
 ## 5 Trim procedure
 
-At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the bias tap current. From these the rule of design/trim.json gives the R2 code, and R4 is then searched for the code whose VREF is closest to 0.500 V. `python -m solref trim` fits the rule on the eight signoff corners, the two resistor-type crossings and 40 mismatch samples of its own seeds, and judges it on the 40 seeds of the signoff samples. It writes the rule into benches/ref.sp, whose runs carry out the same procedure through alter before they measure. The figures below are from its last run (design/trim_report.txt). The tool estimates each die's R4 code and VREF from its probe sweeps, while the ref bench measures them, and over the signoff samples the bench gives sigma/mean 0.00503 at 27 C (signoff sim ref --schematic). design/trim_compare.txt compares the two sets of codes, which agree on 43 of 48 dies.
+At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the bias tap current. From these the rule of design/trim.json gives the code whose R2 share is nearest a fitted target. At the pins an amplifier offset looks like a process shift, so a target whose position on the codes lies within the band that the offset alone spreads it over gives the drawn code 8. R4 is then searched for the code whose VREF is closest to 0.500 V. Where that search ends on code 15 and the nearest code lies above 8, or on code 0 and the nearest lies below, the nearest code is set and R4 searched again. `python -m solref trim` fits the target on the eight signoff corners, the two resistor-type crossings and 40 mismatch samples of its own seeds, fits the band on its own seeds alone (their mean position and 2.5 sigma of it), and judges both on the 40 seeds of the signoff samples. It writes the procedure into benches/ref.sp, startup.sp and step.sp, whose runs carry it out through alter before they measure. The table below gives the tool's figures from its last run (design/trim_report.txt). The tool estimates each die's R4 code and VREF from its probe sweeps, while the ref bench measures them. design/trim_compare.txt compares the two sets of codes, which agree on 43 of 48 dies.
 
 | Quantity | Value |
 |---|---|
-| Judged samples, worst box TC at the rule's R2 code | 81.8 ppm/C |
-| Judged samples at their best R2 code | 14 of 40 |
-| Judged samples, VREF sigma/mean at 27 C after the R4 search, the tool's estimate from its probe sweeps | 0.00514 |
-| Untrimmed sigma of ln VREF over the typical samples | 0.0298 |
+| Band of positions that give the drawn R2 code | 8.35 ± 0.87 codes |
+| Judged samples, worst box TC at the rule's R2 code | 64.9 ppm/C |
+| Judged samples at their best R2 code | 23 of 40 |
+| Judged samples, VREF sigma/mean at 27 C after the R4 search, the tool's estimate from its probe sweeps | 0.00351 |
+| Untrimmed sigma of ln VREF over the typical samples | 0.0183 |
 | Covered crossing, rhigh up and rppd down | 1.09 sigma of the 3 needed |
 | Covered crossing, rppd up and rhigh down | 0.97 sigma of the 3 needed |
 
-The ladder checks of the tool fail, and the tool exits with an error. ss_cold_low, ff_hot_low, ff_hot_high and fs_high need more range than codes 1 to 14 give once 3 sigma of untrimmed mismatch is added, and the typical samples use steps of 2.7% at both ends of the fine part. Both follow from the mismatch, about 1.5 mV of offset at the amplifier input against a budget of 0.5 mV. The outputs were written with `--write-failing`, which lists the faults in them.
+The ref bench over the signoff samples, which runs the same procedure, gives sigma/mean of 0.00324 at 27 C, 0.00384 at -40 C and 0.00408 at 125 C (`signoff sim signoff/solref.toml ref --schematic`). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
+
+`python -m solref trim-benchmark` runs the tool's procedure on the tt die and an ngspice sweep of all 256 code pairs there, each with VREF at 27 C and the box TC. Both give R2 code 8 and R4 code 8, and the sweep takes 29.6 times the ngspice seconds of the tool's runs, 820.7 s against 27.7 s (design/trim_benchmark.txt).
+
+The ladder checks of the tool fail, and the tool exits with an error. ss_cold_low needs R4 code 1 and ff_hot_low and ff_hot_high code 15 even without mismatch, so the spare code at each end is missing. The tool's seed 1008, whose position of 7.27 lies outside the band, takes R4 code 13 across the 2.74% steps above code 11. The step and residual budget of finding E2 comes to 0.82% at -40 C and 0.84% at 125 C against 0.4%, because it takes that step for every sample. The outputs were written with `--write-failing`, which lists the faults in them.
+
+The offset referred to the amplifier input is 1.55 mV sigma against the procedure's budget of 0.5 mV (design/offset_report.txt, from `python -m solref offset`). The table below gives each part's share, referred to the amplifier input.
+
+| Part | Groups | Share |
+|---|---|---|
+| Diode pair | M1, M2 | 0.61 mV |
+| Core mirror | MP1, MP2, MP3 | 0.84 mV |
+| Amplifier | MN3, MN4, MP5, MP6 | 1.15 mV |
+
+Gate tunnelling holds the area of every group whose gate sits on VA, VB, VFB or X, and a larger mirror raised the amplifier's offset at 125 C instead (doc/design_review.rst, findings S5, O1 and O2).
 
 ## 6 Loop and start-up
 
@@ -95,7 +110,7 @@ The start-up senses VA through two single devices of the diode unit (MSN) agains
 | MS1 leakage at ff_hot_high and 125 C | 0.473 nA, 0.48% of the diode current, against 0.5% |
 | Supply drawn by MSM, from the operating points of the review in doc/design_review.rst, section 9 | 60 to 121 nA |
 
-The settling time misses the 200 us of the startup_time row at ff_hot_low and ss_hot_low_rlow at 125 C. At the fast, hot corner the single sense devices conduct while VA is still near 0.08 V, MS1 lets go early, and the core creeps to its on state through CC (doc/design_review.rst, findings L4 and W2).
+The settling time misses the 200 us of the startup_time row at ff_hot_low and 125 C, and ss_hot_low_rlow at 125 C follows at 198.4 us. At the fast, hot corner the single sense devices conduct while VA is still near 0.08 V, MS1 lets go early, and the core creeps to its on state through CC (doc/design_review.rst, findings L4 and W2).
 
 ## 7 Sizing tool
 
@@ -111,6 +126,8 @@ The tool is run on purpose, never by `make` or CI, and its outputs are committed
 | `ramp` | sweeps the supply up slowly at every corner and both crossings, at each die's trim codes with 0, ±1.5 and ±3 sigma of amplifier offset, checks MS1's leakage at ff_hot_high, and writes design/ramp_report.txt (`--jobs`, `--corner` reruns one die and merges it, `--trim`, `--write-failing`) |
 | `trim` | derives the 27 C trim procedure from ngspice runs (section 5) and writes design/trim.json, design/trim_report.txt and the procedure block of the ref, startup and step benches (`--jobs`, `--reuse`, `--write-failing`) |
 | `trim-compare` | compares the codes that the ref bench's runs chose with those of design/trim.json, into design/trim_compare.txt |
+| `trim-benchmark` | runs the trim tool's procedure on one die (`--corner`, tt by default) and an ngspice sweep of all 256 code pairs there, and writes both sets of codes and their ngspice seconds to design/trim_benchmark.txt; it exits with an error when the codes differ |
+| `offset` | gives each matched device group's share of VREF mismatch and of the residual after an ideal 27 C trim, from gate-source and width runs at tt, and sets them beside 40 mismatch samples, into design/offset_report.txt |
 | `loop` | measures the loop's poles, zero and unity-gain frequency at every corner and at -40, 27 and 125 C, sizes CC for at most 0.15 f_X, and writes design/loop_report.txt and [compensation] of design/sizing.toml (`--jobs`, `--reuse`) |
 
 The predict bench (`predict-bench`) and the loop bench (`loop-bench`) are run by signoff at each corner. The first compares the equation with ngspice, and the second is described in section 6.
@@ -122,7 +139,7 @@ These test cases fail and stay in, marked as expected to fail, so that CI passes
 | Test | Miss |
 |---|---|
 | tests/test_trim.py, test_rule_reproduces_a_target_share_it_was_fitted_on | on synthetic dies the linear target share of the R2 rule lands more than one code from some fitted dies' best codes |
-| tests/test_trim.py, test_rule_keeps_every_die_within_the_tc_row | the R2 rule picks code 7 for the tool's seed 1008, which the ref bench's procedure leaves at 167.9 ppm/C, where code 10 gives 21.0 ppm/C (doc/design_review.rst, finding V1) |
+| tests/test_trim.py, test_rule_keeps_every_die_within_the_tc_row | the R2 rule gives the tool's seed 1008 code 7, which the tool estimates at 157.7 ppm/C, where code 10 gives 23.2 ppm/C (doc/design_review.rst, finding V1) |
 
 ## 9 Retargeting
 
@@ -135,4 +152,4 @@ The target VREF, the supply limit and preferred supply, the VGS2 floor and the s
 | target VREF, supply budget, signoff corners or search grid | `solve` |
 | any size in design/sizing.toml edited by hand | `netlist` |
 | amplifier or compensation sizes | `loop`, then `netlist` |
-| netlists | `trim`, then `loop` and `netlist`, then `ramp`, then `make layout`, then `make test` |
+| netlists | `trim`, then `offset`, then `loop` and `netlist`, then `ramp`, then `make layout`, then `make test` |
