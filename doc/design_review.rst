@@ -75,7 +75,7 @@ The review of the plan found twelve faults (D1 to D12). Each row below gives the
      - A point that is flat at tt collapses at the fast corners.
      - high
      - The tool searches unit geometry, unit count, diode current and the rppd shares of R2 and R4 over the eight signoff corners at once, and scores each candidate by its worst corner.
-     - The tc row, measured by the ref bench at every corner, and the per-corner table of design/solve_report.txt. At the rppd design point the ref bench on the schematic gives 27.6 to 86.8 ppm/C untrimmed with one R2 value (signoff sim ref --schematic), and the search gives 60.7 ppm/C worst with the R2 code per die. tests/test_solve.py (test_chosen_point_meets_every_budget) reruns the search on the committed tables.
+     - The tc row, measured by the ref bench at every corner, and the per-corner table of design/solve_report.txt. At the rppd design point the ref bench on the schematic gives 27.6 to 86.8 ppm/C untrimmed with one R2 value (signoff sim ref --schematic), and the search gives 65.7 ppm/C worst with the R2 code per die of the sixteen-code R2 ladder (design/solve_report.txt). tests/test_solve.py (test_chosen_point_meets_every_budget) reruns the search on the committed tables.
 
 2 Cases of the second review
 ============================
@@ -139,7 +139,7 @@ Runs of the sizing tool against ngspice raised seven further faults. Each row gi
    * - S4
      - The all-rhigh core cannot meet the tc row. At the first solved sizes the ref bench gave 114 to 1922 ppm/C untrimmed, and with R2 chosen per corner 64 ppm/C still remained at tt and 905 ppm/C at ff_cold_high_rhigh, because rhigh's tc1 in R1 makes the diode current rise 2.75 times over temperature and most of the error is curvature.
      - high
-     - R1 is rppd and R2 is 60% rppd (the architecture's sections 1.1 and 3.2). The search of python -m solref solve chose W 0.7 um with four L 10 um devices in series, one M1 unit and 60 nA, with 60.7 ppm/C worst per-die and 79.0 ppm/C with one R2 value (design/solve_report.txt). The ref bench on the schematic gave 86.8 ppm/C worst with one R2 value and no trim.
+     - R1 is rppd and R2 is 60% rppd (the architecture's sections 1.1 and 3.2). The search of python -m solref solve chose W 0.7 um with four L 10 um devices in series, one M1 unit and 60 nA, with 65.7 ppm/C worst per-die on the sixteen-code R2 ladder and 79.0 ppm/C with one R2 value (design/solve_report.txt). The ref bench on the schematic gave 86.8 ppm/C worst with one R2 value and no trim.
      - The tc row of the ref bench at every corner, and tests/test_solve.py (test_chosen_point_meets_every_budget).
    * - S5
      - Gate tunnelling of the amplifier inputs and start-up sense devices adds to the branch current at the hot end. With MN3 and MN4 sized for 0.25 mV of offset (three legs of twelve W 0.7 um, L 10 um devices, 252 um2 a side) and eight sense stacks on VA, VA lost 1.9 nA at ff_cold_high_rhigh and 120 C (about 6 pA/um2 at 0.28 V), and the predict bench missed by 7.9 mV and 58 ppm/C.

@@ -35,14 +35,14 @@ The search of `python -m solref solve` over unit geometry, unit count, diode cur
 | R1 | 2.03 MOhm of rppd |
 | R2A, R2B | 4.51 MOhm each, 60% rppd |
 | R4 | 3.72 MOhm of rhigh |
-| Worst box TC, R2 code per die | 60.7 ppm/C at ff_cold_high_rhigh |
+| Worst box TC, R2 code per die | 65.7 ppm/C at ff_cold_high_rhigh |
 | Worst box TC, one R2 value | 79.0 ppm/C at ff_cold_high_rhigh |
-| Worst supply, VREF held at 0.500 V | 1.18 uA |
+| Worst supply, VREF held at 0.500 V | 1.17 uA |
 | Least VGS2 at 125 C | 114.7 mV at ff_cold_high_rhigh, against 3·VT of 102.9 mV |
 
-The ref bench on the schematic (`signoff sim signoff/solref.toml ref --schematic`), which runs the 27 C trim procedure of section 5 on every corner before it measures, gives 27.8 to 87.1 ppm/C over the eight corners, worst at ff_cold_high_rhigh, VREF of 0.494 to 0.504 V at 27 C and idd at most 1.22 uA. At the nominal codes, untrimmed, VREF spans 0.416 to 0.570 V.
+The ref bench on the schematic (`signoff sim signoff/solref.toml ref --schematic`), which runs the 27 C trim procedure of section 5 on every corner before it measures, gives 27.8 to 87.1 ppm/C over the eight corners, worst at ff_cold_high_rhigh, VREF of 0.494 to 0.504 V at 27 C and idd at most 1.22 uA. At the nominal codes, untrimmed, VREF spans 0.415 to 0.570 V.
 
-The kit's corners move rhigh and rppd together, but its statistical library varies them apart. The tool therefore also runs two crossings at every MOS section, with rhigh at +17.7% and rppd at -7.0% and the reverse (a joint 3-sigma contour). With one R2 value these reach 280 ppm/C in the search, and with the R2 code chosen per die 57.5 ppm/C, which is why the R2 code is trimmed on every die.
+The kit's corners move rhigh and rppd together, but its statistical library varies them apart. The tool therefore also runs two crossings at every MOS section, with rhigh at +17.7% and rppd at -7.0% and the reverse (a joint 3-sigma contour). With one R2 value these reach 280 ppm/C in the search, and with the R2 code chosen per die 55.0 ppm/C, which is why the R2 code is trimmed on every die.
 
 ## 4 Trim network
 
