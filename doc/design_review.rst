@@ -475,8 +475,8 @@ The offset command of the sizing tool measures each matched group's share of VRE
    * - O6
      - python -m solref trim with a relative --work folder failed on every die, because each deck names its netlist by a path that ngspice reads from inside the run folder.
      - medium
-     - Every command's --work is made absolute before use.
-     - tests/test_offset.py (test_relative_run_folder_is_made_absolute, for each command with --work).
+     - The run folder is made absolute where the decks are written, in trim.run_dies, the offset study and the benchmark, as the slow-ramp study and the loop tool already did.
+     - tests/test_trim.py, tests/test_offset.py and tests/test_benchmark.py (test_relative_run_folder_gives_absolute_netlist_paths), each with a relative folder and the decks read before ngspice runs.
    * - O7
      - The step and residual budget of finding E2 is reported. The largest step between the codes that the typical samples chose is 2.74%, above code 11, which the tool's seed 1008 uses at code 13, and with the judged samples' residual the root sum is 0.819% at -40 C and 0.835% at 125 C against 0.4%.
      - medium

@@ -12,11 +12,6 @@ from . import characterise, model, ngspice, sizing
 LIMITS = sizing.ROOT / "signoff" / "solref.limits.toml"
 
 
-def absolute(text):
-    """A run folder as an absolute path, since the decks written into it name their netlists by it."""
-    return str(Path(text).resolve())
-
-
 def first_sizes(arguments):
     path = Path(arguments.output)
     first = sizing.Sizing()
@@ -240,7 +235,7 @@ def main(argv=None):
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=characterise.WORKERS, help="ngspice runs at once (default: the cores)")
     command.add_argument("--output", default=str(characterise.DEVICES))
-    command.add_argument("--work", type=absolute, default=str(characterise.WORK))
+    command.add_argument("--work", default=str(characterise.WORK))
     command.add_argument("--sizing", default=str(sizing.SIZING))
     command.set_defaults(run=characterise_devices)
 
@@ -273,7 +268,7 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "loop"))
+    command.add_argument("--work", default=str(sizing.ROOT / "build" / "loop"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "loop_report.txt"))
     command.add_argument("--reuse", action="store_true", help="read conditions whose folder under --work holds a finished run of the same deck")
     command.set_defaults(run=loop_compensation)
@@ -288,7 +283,7 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "ramp"))
+    command.add_argument("--work", default=str(sizing.ROOT / "build" / "ramp"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "ramp_report.txt"))
     command.add_argument("--write-failing", action="store_true",
                          help="write the report although MS1's leakage check fails or a case is unsolved, the faults listed in it; "
@@ -302,7 +297,7 @@ def main(argv=None):
     command.add_argument("--limits", default=str(LIMITS))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "trim"))
+    command.add_argument("--work", default=str(sizing.ROOT / "build" / "trim"))
     command.add_argument("--output", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "trim_report.txt"))
     command.add_argument("--bench", action="append", help="a bench that carries the procedure; the ref, startup and step benches when left out")
@@ -324,7 +319,7 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "benchmark"))
+    command.add_argument("--work", default=str(sizing.ROOT / "build" / "benchmark"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "trim_benchmark.txt"))
     command.set_defaults(run=trim_benchmark)
 
@@ -333,7 +328,7 @@ def main(argv=None):
     command.add_argument("--trim", default=str(sizing.ROOT / "design" / "trim.json"))
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", type=absolute, default=str(sizing.ROOT / "build" / "offset"))
+    command.add_argument("--work", default=str(sizing.ROOT / "build" / "offset"))
     command.add_argument("--report", default=str(sizing.ROOT / "design" / "offset_report.txt"))
     command.set_defaults(run=offset_shares)
 

@@ -81,7 +81,8 @@ def children_seconds():
 
 def run(die, netlist_text, table, work, kit="ihp-sg13g2", jobs=None, progress=None):
     """The tool's codes from its own runs of one die, and the codes of all 256 pairs, with the ngspice seconds of each."""
-    work = Path(work)
+    # ngspice reads each deck from its own folder, so the decks name the netlist by an absolute path
+    work = Path(work).resolve()
     start = children_seconds()
     measured = trim.run_dies([die], netlist_text, work / "tool", kit, jobs)[0]
     tool_seconds = children_seconds() - start

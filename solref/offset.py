@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import model, ngspice, sizing as sizes, trim
+from . import model, ngspice, sizing as sizes, spice, trim
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 NOMINAL      = 1
@@ -35,8 +35,6 @@ GROUPS = (
 )
 INPUT = "MN3"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-
-INSTANCE = re.compile(r"(?m)^(x\S+)\n\+\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\n\+\s*(\S+)\s*\n\+\s*w=(\S+?)u\s+l=(\S+?)u\b")
 
 
 class OffsetError(model.ModelError):
@@ -72,59 +70,66 @@ class Group:
 
 
 def body(text, subcircuit):
-    found = re.search(rf"(?ims)^\.subckt\s+{subcircuit}\b.*?^\.ends\b", text)
-    if not found:
-        raise OffsetError(f"the netlist has no subcircuit {subcircuit}")
-    return found
+    try:
+        return spice.span(text, subcircuit)
+    except spice.NetlistError as error:
+        raise OffsetError(str(error)) from None
 
 
 def groups(text, table=GROUPS):
     """Every matched group as drawn, each of one model, one size and one gate net."""
+    try:
+        circuits = spice.parse(text)
+    except spice.NetlistError as error:
+        raise OffsetError(str(error)) from None
     found = []
     for label, part, subcircuit, prefix, gate in table:
-        devices = [match for match in INSTANCE.finditer(body(text, subcircuit)[0]) if match[1].lower().startswith("x" + prefix)]
+        if subcircuit not in circuits:
+            raise OffsetError(f"the netlist has no subcircuit {subcircuit}")
+        devices = [device for device in circuits[subcircuit].instances if device.name.lower().startswith("x" + prefix)]
         if not devices:
             raise OffsetError(f"{subcircuit} has no {label} device (x{prefix}...)")
-        names = {device[6] for device in devices}
+        names = {device.model for device in devices}
         if len(names) != 1 or next(iter(names)) not in MODELS:
             raise OffsetError(f"{label} devices are {', '.join(sorted(names))}; one of {', '.join(MODELS)} is needed")
-        gates = {device[3] for device in devices}
+        gates = {device.nodes["g"] for device in devices}
         if gates != {gate}:
             raise OffsetError(f"{label} gates are on {', '.join(sorted(gates))}, not on {gate} alone")
         try:
-            sizes = {(float(device[7]), float(device[8])) for device in devices}
-        except ValueError:
+            sizes = {(spice.value(device.values.get("w", ""), device.name), spice.value(device.values.get("l", ""), device.name))
+                     for device in devices}
+        except spice.NetlistError:
             raise OffsetError(f"{label} has a width or length that is no number") from None
         if len(sizes) != 1:
             raise OffsetError(f"{label} devices differ in size")
-        w_um, l_um = next(iter(sizes))
-        found.append(Group(label, part, subcircuit, prefix, gate, MODELS[next(iter(names))], w_um, l_um, len(devices)))
+        w_m, l_m = next(iter(sizes))
+        found.append(Group(label, part, subcircuit, prefix, gate, MODELS[next(iter(names))], round(w_m * 1e6, 9), round(l_m * 1e6, 9), len(devices)))
     return found
 
 
-def replaced(text, group, pattern, replacement, lines=""):
-    """The netlist with pattern replaced in every device of the group, and lines added to its subcircuit."""
+def changed_group(text, group, change, lines=""):
+    """The netlist with change applied to the group's subcircuit, which must touch every device of the group, and lines added there."""
     where = body(text, group.subcircuit)
-    changed, count = re.subn(pattern, replacement, where[0])
+    changed, count = change(where[0])
     if count != group.count:
         raise OffsetError(f"changed {count} of the {group.count} {group.label} devices")
     if lines:
-        header = re.match(r"(?i)\.subckt[^\n]*(?:\n\+[^\n]*)*\n", changed)
-        changed = changed[:header.end()] + lines + changed[header.end():]
+        changed = spice.after_header(changed, lines)
     return text[:where.start()] + changed + text[where.end():]
 
 
 def with_gate(text, group, volts):
     """The group's gates moved by volts from their net, through a source."""
     node = f"{group.gate}_{group.label}"
-    return replaced(text, group, rf"(?im)^(x{group.prefix}\S*\n\+\s*\S+\s+){group.gate}(\s)", rf"\g<1>{node}\2",
-                    f"voffset_{group.label} {node} {group.gate} {volts:.6g}\n")
+    return changed_group(text, group, lambda body: spice.moved_gates(body, group.prefix, group.gate, node),
+                         f"voffset_{group.label} {node} {group.gate} {volts:.6g}\n")
 
 
 def with_width(text, group, scale):
     """The group's widths scaled, which scales its current factor."""
     width = f"{group.w_um * scale:.6g}u"
-    return replaced(text, group, rf"(?im)^(x{group.prefix}\S*\n\+[^\n]*\n\+[^\n]*\n\+\s*w=)\S+?u\b", rf"\g<1>{width}")
+    pattern = rf"(?im)^(x{group.prefix}\S*\n\+[^\n]*\n\+[^\n]*\n\+\s*w=)\S+?u\b"
+    return changed_group(text, group, lambda body: re.subn(pattern, rf"\g<1>{width}", body))
 
 
 # ---------------------------------------------------------------------------
@@ -172,7 +177,8 @@ def variants(text, found):
 
 def simulate(text, codes, work, kit, seeds=SEEDS, jobs=None, progress=None):
     """VREF at each temperature for every variant and for every mismatch sample."""
-    work = Path(work)
+    # ngspice reads each deck from its own folder, so the decks name the netlists by absolute paths
+    work = Path(work).resolve()
     found = groups(text)
     jobs_list = []
     for name, netlist_text in variants(text, found):

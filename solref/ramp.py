@@ -10,7 +10,7 @@ import os
 import re
 from pathlib import Path
 
-from . import characterise, model, ngspice, sizing as sizes, solve, trim
+from . import characterise, model, ngspice, sizing as sizes, solve, spice, trim
 
 TEMPERATURES = (-40, 27, 125)
 SIGMAS       = (0.0, 1.5, -1.5, 3.0, -3.0)
@@ -142,25 +142,19 @@ class RampError(model.ModelError):
 # ---------------------------------------------------------------------------
 
 def reference_body(text):
-    body = re.search(r"(?ims)^\.subckt\s+solref_vref\b.*?^\.ends\b", text)
-    if not body:
-        raise RampError("the netlist has no subcircuit solref_vref")
-    return body
-
-
-def after_ports(body, lines):
-    ports = re.search(r"(?im)^\.subckt\s+solref_vref\b[^\n]*(?:\n\+[^\n]*)*\n", body)
-    return body[:ports.end()] + lines + body[ports.end():]
+    try:
+        return spice.span(text, "solref_vref")
+    except spice.NetlistError as error:
+        raise RampError(str(error)) from None
 
 
 def with_offset(text, offset, inputs):
     """The netlist with a source in series with every MN3 gate, so that the amplifier sees VB plus the offset."""
     body = reference_body(text)
-    pattern = re.compile(r"(?im)^(xmn3_\S+\n\+\s*\S+\s+)VB(\s)")
-    changed, count = pattern.subn(r"\1VB_OFFSET\2", body[0])
+    changed, count = spice.moved_gates(body[0], "mn3_", "VB", "VB_OFFSET")
     if count != inputs:
         raise RampError(f"found {count} MN3 gates on VB in solref_vref, expected {inputs}")
-    changed = after_ports(changed, f"voffset VB_OFFSET VB {offset:.6g}\n")
+    changed = spice.after_header(changed, f"voffset VB_OFFSET VB {offset:.6g}\n")
     return text[:body.start()] + changed + text[body.end():]
 
 
@@ -173,7 +167,7 @@ def sensed(text):
     changed, pairs = re.subn(r"(?im)^(xpair\n\+\s*)VA(\s)", r"\1PAIR_VA\2", changed)
     if pairs != 1:
         raise RampError(f"found {pairs} diode pairs on VA in solref_vref, expected 1")
-    changed = after_ports(changed, "vms1 VFB MS1_DRAIN 0\nvdiode VA PAIR_VA 0\n")
+    changed = spice.after_header(changed, "vms1 VFB MS1_DRAIN 0\nvdiode VA PAIR_VA 0\n")
     return text[:body.start()] + changed + text[body.end():]
 
 

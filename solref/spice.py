@@ -112,6 +112,33 @@ def parse(text, source="netlist"):
     return circuits
 
 
+# ---------------------------------------------------------------------------
+# Netlist copies
+# ---------------------------------------------------------------------------
+
+def span(text, name):
+    """The match of subcircuit name in the text, from its .subckt line to its .ends."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text)
+    if not found:
+        raise NetlistError(f"the netlist has no subcircuit {name}")
+    return found
+
+
+def after_header(body, lines):
+    """A subcircuit's text with lines added after its .subckt line and that line's continuations."""
+    header = re.match(r"(?i)\.subckt[^\n]*(?:\n\+[^\n]*)*\n", body)
+    return body[:header.end()] + lines + body[header.end():]
+
+
+def moved_gates(body, prefix, gate, node):
+    """A subcircuit's text with the gate of every x<prefix> device moved from net gate to net node, and the count moved.
+
+    The devices are written as the netlist generator writes them, the nodes
+    on the first continuation line.
+    """
+    return re.subn(rf"(?im)^(x{prefix}\S*\n\+\s*\S+\s+){gate}(\s)", rf"\g<1>{node}\2", body)
+
+
 def flatten(circuits, top):
     """Every kit device under top, with nodes named as at the top level (inner nets as PATH.NET)."""
     if top not in circuits:

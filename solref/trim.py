@@ -274,6 +274,11 @@ def position(target, found):
     return code + (target - found[code]) / (found[code + 1] - found[code])
 
 
+def target_share(coefficients, die):
+    """The rule's target R2 share for the die's pin readings."""
+    return float(numpy.dot(coefficients, features(die)))
+
+
 def rule_code(coefficients, die, ratios, drawn=None, band=None):
     """The code whose R2 share is nearest the fitted target, the lower code where two are equal.
 
@@ -285,7 +290,7 @@ def rule_code(coefficients, die, ratios, drawn=None, band=None):
     code and the nearest lies below, the nearest code stands, because it
     moves VREF towards the target.
     """
-    target = float(numpy.dot(coefficients, features(die)))
+    target = target_share(coefficients, die)
     found = shares(die, ratios)
     nearest = min(range(CODES), key=lambda code: (abs(found[code] - target), code))
     if drawn is None or band is None:
@@ -303,7 +308,7 @@ def fit_band(coefficients, members, ratios):
     """The band's centre and width: the mean position of the typical samples, and BAND_SIGMAS of their scatter."""
     if len(members) < 3:
         raise TrimError(f"the R2 rule's band needs three or more typical samples to fit on, not {len(members)}")
-    found = [position(float(numpy.dot(coefficients, features(die))), shares(die, ratios)) for die in members]
+    found = [position(target_share(coefficients, die), shares(die, ratios)) for die in members]
     return float(numpy.mean(found)), BAND_SIGMAS * float(numpy.std(found, ddof=1))
 
 
@@ -471,7 +476,8 @@ def run_dies(found, netlist_text, work, kit, jobs=None, progress=None, reuse=Fal
     With reuse, a die whose folder holds a finished run of the same deck and
     netlist is read from it and not run again.
     """
-    work = Path(work)
+    # ngspice reads each deck from its own folder, so the decks name the netlists by absolute paths
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     netlists = {"": work / "solref_vref.spice"}
     netlists[""].write_text(netlist_text)
@@ -746,7 +752,7 @@ def rule_block(table):
              f"set rule_centre = {table['band'][0]:.9g}", f"set rule_width = {table['band'][1]:.9g}"]
     lines += [f"set rule_c{index} = {value:.9g}" for index, value in enumerate(table["coefficients"])]
     lines.append("set rule_g = \"" + " ".join(f"{value:.9g}" for value in table["g"]) + "\"")
-    lines.append(PROCEDURE.format().rstrip("\n"))
+    lines.append(PROCEDURE.rstrip("\n"))
     lines.append(END)
     return "\n".join(lines)
 

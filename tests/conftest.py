@@ -2,6 +2,7 @@
 # conftest.py : shared paths and tables of the solref tests
 # ---------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -51,3 +52,20 @@ def stand_in_bench():
         values = ngspice.run(deck, folder, "ihp-sg13g2")
         return {key: found[-1] for key, found in values.items()}
     return run
+
+
+class StoppedBeforeNgspice(Exception):
+    pass
+
+
+@pytest.fixture
+def included(monkeypatch):
+    """The netlists that the decks of the next ngspice batch include, that batch stopped before it runs."""
+    seen = []
+
+    def stop(jobs, *arguments, **keywords):
+        seen.extend(re.search(r'(?m)^\.include "([^"]+)"', deck)[1] for deck, _ in jobs)
+        raise StoppedBeforeNgspice
+
+    monkeypatch.setattr(ngspice, "run_each", stop)
+    return seen

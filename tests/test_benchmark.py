@@ -2,7 +2,10 @@
 # test_benchmark.py : exhaustive trim sweep and its pick
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
+from conftest import StoppedBeforeNgspice
 
 from solref import benchmark, trim
 
@@ -71,3 +74,15 @@ def test_unknown_die_fails(capsys):
     from solref.__main__ import main
     assert main(["trim-benchmark", "--corner", "nokit_corner"]) == 2
     assert "no die nokit_corner" in capsys.readouterr().err
+
+
+def test_relative_run_folder_gives_absolute_netlist_paths(root, tmp_path, monkeypatch, included):
+    """The exhaustive decks, too, name their netlist by an absolute path."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(trim, "run_dies", lambda *arguments, **keywords: [None])
+    monkeypatch.setattr(trim, "rule_code", lambda *arguments, **keywords: 8)
+    monkeypatch.setattr(trim, "ladder_at", lambda *arguments, **keywords: [0.5] * trim.CODES)
+    table = {"g": [1.0] * trim.CODES, "coefficients": [0.0, 0.0, 0.0], "drawn": 8, "band": (8.0, 1.0)}
+    with pytest.raises(StoppedBeforeNgspice):
+        benchmark.run(trim.Die("tt", "tt", "typ", 1.2), (root / "netlist" / "solref_vref.spice").read_text(), table, "runs")
+    assert len(included) == trim.CODES and all(Path(path).is_absolute() and Path(path).is_file() for path in included)

@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
+from conftest import StoppedBeforeNgspice
 
 from solref import model, ngspice, offset
 
@@ -221,21 +223,12 @@ def test_report_names_every_group_and_the_budget(drawn):
 
 
 # ---------------------------------------------------------------------------
-# Command line
+# Run folders
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("command", ["offset", "trim", "ramp", "loop", "characterise", "trim-benchmark"])
-def test_relative_run_folder_is_made_absolute(command, tmp_path, monkeypatch):
-    """A deck names its netlist by the run folder's path, which ngspice reads from inside that folder."""
-    from solref import __main__ as cli
-    seen = []
-
-    def stop(arguments):
-        seen.append(arguments.work)
-
+def test_relative_run_folder_gives_absolute_netlist_paths(root, tmp_path, monkeypatch, included):
+    """ngspice reads each deck from its own folder, so a relative run folder must not reach the decks."""
     monkeypatch.chdir(tmp_path)
-    parser_run = {"offset": "offset_shares", "trim": "trim_procedure", "ramp": "ramp_study", "loop": "loop_compensation",
-                  "characterise": "characterise_devices", "trim-benchmark": "trim_benchmark"}[command]
-    monkeypatch.setattr(cli, parser_run, stop)
-    assert cli.main([command, "--work", "runs"]) == 0
-    assert seen == [str(tmp_path / "runs")]
+    with pytest.raises(StoppedBeforeNgspice):
+        offset.simulate((root / "netlist" / "solref_vref.spice").read_text(), (8, 8), "runs", "ihp-sg13g2", seeds=(2001,))
+    assert included and all(Path(path).is_absolute() and Path(path).is_file() for path in included)

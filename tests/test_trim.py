@@ -5,9 +5,11 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy
 import pytest
+from conftest import StoppedBeforeNgspice
 
 from solref import model, sizing, trim
 
@@ -493,3 +495,12 @@ def test_rule_keeps_every_die_within_the_tc_row(root):
     table = trim.load(root / "design" / "trim.json")
     worst = max(table["rows"], key=lambda row: row["tc_ppm"])
     assert worst["tc_ppm"] <= 100, f"{worst['die']}: {worst['tc_ppm']:.1f} ppm/C at R2 code {worst['r2_code']}"
+
+
+def test_relative_run_folder_gives_absolute_netlist_paths(root, tmp_path, monkeypatch, included):
+    """ngspice reads each deck from its own folder, so a relative run folder must not reach the decks."""
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(StoppedBeforeNgspice):
+        trim.run_dies(trim.dies([], ()), (root / "netlist" / "solref_vref.spice").read_text(), "runs", "ihp-sg13g2")
+    assert len(included) == len(trim.CROSSING_SCALES)
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in included)
