@@ -16,7 +16,7 @@ LAYOUTS      := $(LAID_OUT:%=build/gds/%.gds)
 
 export PDK_ROOT
 
-.PHONY: all venv netlist layout characterise solve test pytest signoff lock clean
+.PHONY: all venv netlist layout characterise solve test pytest reproduce signoff lock clean
 
 all: venv netlist layout
 
@@ -68,6 +68,9 @@ test: all
 
 pytest: $(VENV)/done
 	$(VENV_PYTHON) -m pytest -q tests
+
+reproduce: $(VENV)/done
+	$(VENV_PYTHON) -m pytest -q -m reproduce tests/test_reproduce.py
 
 signoff:
 	@echo "Open items (signoff/pending):"

@@ -44,8 +44,8 @@ The review of the plan found twelve faults (D1 to D12). Each row below gives the
    * - D6
      - A right-half-plane zero near 1.3·f_X takes phase margin that the stable row cannot see.
      - medium
-     - CC keeps the unity-gain frequency at or below 0.15·f_X at every corner and at -40, 27 and 125 C (review finding E5 tightened the 0.3·f_X of the fix), sized by python -m solref loop. CC is two 71 x 71 um MIM plates, 15.1 pF. The loop bench opens the netlist at the drains of MP6 and MN4, found by their gates and drains, and measures by Middlebrook's double injection.
-     - The phase_margin row, 60.1 deg worst at ss_cold_low (signoff sim loop --schematic), the fault small_compensation, which must fail it, and tests/test_loop.py (test_two_pole_loop_margin_against_its_worked_figure and the cases of a loop that never reaches unity gain, of missing drain devices and of a garbled netlist). The layout does not exist yet, so the row is measured on the schematic.
+     - CC keeps the unity-gain frequency at or below 0.15·f_X at every corner and at -40, 27 and 125 C (review finding E5 tightened the 0.3·f_X of the fix), sized by python -m solref loop. CC is two 69.5 x 69.5 um MIM plates, 14.5 pF (finding F1). The loop bench opens the netlist at the drains of MP6 and MN4, found by their gates and drains, and measures by Middlebrook's double injection.
+     - The phase_margin row, 59.1 deg worst at ss_cold_low (signoff sim loop --schematic), the fault small_compensation, which must fail it, and tests/test_loop.py (test_two_pole_loop_margin_against_its_worked_figure and the cases of a loop that never reaches unity gain, of missing drain devices and of a garbled netlist). The layout does not exist yet, so the row is measured on the schematic.
    * - D7
      - The R1/R2 swap patch may never reach the code that runs, so the fault is not caught.
      - medium
@@ -194,8 +194,8 @@ The review of the plan's change to an rppd and rhigh network raised findings E1 
    * - E5
      - The right-half-plane zero lies below f_X, near 130 kHz.
      - high
-     - python -m solref loop computes 1/gm1, 1/gm2, f_X, the zero and the core-node poles at every corner and at -40, 27 and 125 C, and sizes CC so that the unity-gain frequency stays at or below 0.15·f_X. It measured f_X at 70 to 88 kHz, lower than the review's 118 to 150 kHz because every device on node X counts, and the zero at 0.58 to 0.68·f_X.
-     - design/loop_report.txt (0.149·f_X worst at ss_cold_low and -40 C, 59.3 deg), the phase_margin row, and tests/test_loop.py (test_mirror_pole_matches_gm_over_gate_capacitance, which compares f_X at tt with gX/(2 pi CX) from the measured conductance and gate capacitance).
+     - python -m solref loop computes 1/gm1, 1/gm2, f_X, the zero and the core-node poles at every corner and at -40, 27 and 125 C, and sizes CC so that the unity-gain frequency stays at or below 0.15·f_X. It measured f_X at 70 to 88 kHz, lower than the review's 118 to 150 kHz because every device on node X counts, and the zero at 0.52 to 0.72·f_X.
+     - design/loop_report.txt (0.1497·f_X worst at ss_cold_low and -40 C, 59.1 deg), the phase_margin row, and tests/test_loop.py (test_mirror_pole_matches_gm_over_gate_capacitance, which compares f_X at tt with gX/(2 pi CX) from the measured conductance and gate capacitance).
    * - E6
      - A 4-bit R4 cannot hold the level on dies whose two resistor types vary apart.
      - high
@@ -374,12 +374,12 @@ Building the loop, step and startup benches raised the faults below. Each row gi
    * - L1
      - With CC of 2.41 pF (one 40 x 40 um plate) the loop bench gave -2.6 deg at ss_cold_low and 0.6 deg at ff_cold_high_rhigh. At tt and -40 C the on state rang by about 1 mV without decay after a 10 mV supply step, and the startup bench's 10 us ramp ended in a relaxation oscillation of VREF between 0.14 and 1.05 V with a period of about 80 us, which the start-up restarted in every cycle.
      - high
-     - python -m solref loop measures f_X, the zero and the unity-gain frequency at every corner and at -40, 27 and 125 C, and sizes CC for at most 0.15 f_X. CC is 15.1 pF, and the least phase margin is 59.3 deg at ss_cold_low (design/loop_report.txt).
+     - python -m solref loop measures f_X, the zero and the unity-gain frequency at every corner and at -40, 27 and 125 C, and sizes CC for at most 0.15 f_X. CC is 14.5 pF, and the least phase margin is 59.1 deg at ss_cold_low (design/loop_report.txt).
      - The phase_margin row (signoff sim loop --schematic), tests/test_loop.py, and the fault small_compensation, which puts the 2.41 pF back and must fail phase_margin.
    * - L2
      - One MIM device may cover at most 5625 um2 (rule MIM.g), and the 15.1 pF that 0.15 f_X needs takes about 10000 um2, so a single plate cannot meet the loop's sizing rule. With the largest single plate (8.45 pF) the margin was 42.4 deg at ss_cold_low and 43.9 deg at ff_cold_high_rhigh.
      - medium
-     - [compensation] holds a plate count, the netlist generator repeats the plate, and the loop tool splits CC into equal square plates of at most the largest side. CC is two plates of 71 x 71 um.
+     - [compensation] holds a plate count, the netlist generator repeats the plate, and the loop tool splits CC into equal square plates of at most the largest side. CC is two plates of 69.5 x 69.5 um.
      - tests/test_loop.py (test_search_splits_cc_into_plates_of_the_largest_side_at_most and test_layout_of_too_many_plates_fails).
    * - L3
      - The startup bench's transient stopped with a step size of 2.5e-18 s at the inner node of an MP1 stack while the mirror was still off, in 12 of 24 runs with ngspice's default integration and tolerances, and in sf_low at -40 C with only the tolerances tightened.

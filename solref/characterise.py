@@ -8,7 +8,7 @@ import os
 import time
 from pathlib import Path
 
-from . import model, ngspice, sizing
+from . import model, ngspice, record, sizing
 
 GENERATOR = "python -m solref characterise"
 DEVICES = sizing.ROOT / "design" / "devices.json"
@@ -64,6 +64,16 @@ def geometries(sizing_values=None):
         if not any(all(math.isclose(first, second) for first, second in zip(sized, unit)) for unit in found):
             found.append(sized)
     return found
+
+
+def covered(corners, celsius_list):
+    """Every signoff corner's process and temperature must lie within what is characterised."""
+    for corner in corners:
+        if corner.process not in CORNERS:
+            raise CharacteriseError(f"corner {corner.name}: process {corner.process} is not one of {', '.join(CORNERS)}")
+        if not celsius_list[0] <= corner.temp <= celsius_list[-1]:
+            raise CharacteriseError(f"corner {corner.name}: {corner.temp:g} C lies outside the characterised "
+                                    f"{celsius_list[0]:g} to {celsius_list[-1]:g} C")
 
 
 def unit_geometries(devices):
@@ -359,6 +369,8 @@ def dumps(devices):
         elif key == "mirror":
             lines += mirror_lines(value, compact)
             lines[-1] += ","
+        elif key == "signoff_corners":
+            lines.append(f' "signoff_corners": [\n  ' + ",\n  ".join(compact(entry) for entry in value) + "],")
         else:
             lines.append(f" {json.dumps(key)}: {compact(value)},")
     lines[-1] = lines[-1].rstrip(",")
@@ -394,9 +406,12 @@ def rounded(value):
     return significant(value)
 
 
-def characterise(kit="ihp-sg13g2", output=DEVICES, work=WORK, sizing_path=sizing.SIZING, workers=WORKERS, progress=print):
+def characterise(kit="ihp-sg13g2", output=DEVICES, work=WORK, sizing_path=sizing.SIZING, workers=WORKERS, progress=print,
+                 corners=None):
     values = sizing.load(sizing_path)
     celsius_list = temperatures()
+    if corners is not None:
+        covered(corners, celsius_list)
     current_list = currents()
     geometry_list = geometries(values)
 
@@ -415,6 +430,7 @@ def characterise(kit="ihp-sg13g2", output=DEVICES, work=WORK, sizing_path=sizing
     devices = {
         "generator": GENERATOR,
         "kit": kit,
+        **({"signoff_corners": record.as_json(corners)} if corners is not None else {}),
         "temperatures_c": celsius_list,
         "currents_a": current_list,
         "units": units,
@@ -464,6 +480,12 @@ def ascending(path, key, values):
     return values
 
 
+def within(path, key, value, limits, unit, what):
+    low, high = limits
+    if not low <= value <= high:
+        raise CharacteriseError(f"{path}: {key} = {value!r} is outside {low:g} to {high:g} {unit}, {what}")
+
+
 def field(path, table, key, where=""):
     if not isinstance(table, dict) or key not in table:
         raise CharacteriseError(f"{path}: missing key {where}{key}")
@@ -492,12 +514,19 @@ def check(devices, path, kit=None):
             raise CharacteriseError(f"{path}: {key} is not a string")
     if kit is not None and devices["kit"] != kit:
         raise CharacteriseError(f"{path}: made for kit {devices['kit']!r}, not {kit!r}; run {GENERATOR} --kit {kit}")
-    known = {"generator", "kit", "temperatures_c", "currents_a", "units", "mirror"}
+    known = {"generator", "kit", "signoff_corners", "temperatures_c", "currents_a", "units", "mirror"}
     for key in devices:
         if key not in known:
             raise CharacteriseError(f"{path}: unknown key {key}")
+    if "signoff_corners" in devices:
+        try:
+            record.check_json(devices["signoff_corners"], path)
+        except record.RecordError as error:
+            raise CharacteriseError(str(error)) from None
 
     celsius_list = ascending(path, "temperatures_c", field(path, devices, "temperatures_c"))
+    for celsius in (celsius_list[0], celsius_list[-1]):
+        within(path, "temperatures_c", celsius, model.TEMP_RANGE_C, "C", "the range of a signoff corner")
     current_list = ascending(path, "currents_a", field(path, devices, "currents_a"))
     if current_list[0] <= 0:
         raise CharacteriseError(f"{path}: currents_a must be positive")
@@ -513,6 +542,7 @@ def check(devices, path, kit=None):
             value = field(path, unit, key, f"{where}.")
             if not number(value) or value <= 0:
                 raise CharacteriseError(f"{path}: {where}.{key} = {value!r} is not a positive number")
+            within(path, f"{where}.{key}", value, sizing.MOS_W_UM if key == "w_um" else sizing.MOS_L_UM, "um", "the range of sg13_lv_nmos")
         series = field(path, unit, "series", f"{where}.")
         if not isinstance(series, int) or isinstance(series, bool) or series < 1:
             raise CharacteriseError(f"{path}: {where}.series = {series!r} is not a positive whole number")
@@ -536,6 +566,7 @@ def load_mirror(path, mirror, temperature_count):
         value = field(path, mirror, key, "mirror.")
         if not number(value) or value <= 0:
             raise CharacteriseError(f"{path}: mirror.{key} = {value!r} is not a positive number")
+        within(path, f"mirror.{key}", value, sizing.MOS_W_UM if key == "w_um" else sizing.MOS_L_UM, "um", "the range of sg13_lv_pmos")
     series = field(path, mirror, "series", "mirror.")
     if not isinstance(series, int) or isinstance(series, bool) or series < 1:
         raise CharacteriseError(f"{path}: mirror.series = {series!r} is not a positive whole number")
@@ -549,6 +580,7 @@ def load_mirror(path, mirror, temperature_count):
         if values[0] <= 0:
             raise CharacteriseError(f"{path}: mirror.{key} must be positive")
         grids[key] = values
+    within(path, "mirror.vsd_v", grids["vsd_v"][-1], (0, MIRROR_SUPPLY), "V", "the supply of the mirror deck")
 
     corners = field(path, mirror, "corners", "mirror.")
     for corner in CORNERS:

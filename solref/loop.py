@@ -625,15 +625,17 @@ def sweep(conditions, values, layout, codes, resistors, cmim, work, kit, jobs=No
     folder = Path(work) / f"cc_{plates}x{side:g}um"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "opened.spice"
-    reuse = reuse and path.is_file() and path.read_text() == opened.text
+    same = path.is_file() and path.read_text() == opened.text
     path.write_text(opened.text)
     runs = []
     for corner, celsius in conditions:
         text_deck = deck(corner.name, celsius, corner.vdd, kit_models(kit, corner.process, corner.res), path.resolve(), opened,
                          codes[corner.name], tool=True, gate_devices=gates)
         runs.append((text_deck, folder / f"{corner.name}_{celsius:g}"))
-    results = [trim.earlier(run, text_deck) if reuse else None for text_deck, run in runs]
+    results = [trim.earlier(run, text_deck) if reuse and same else None for text_deck, run in runs]
     waiting = [index for index, result in enumerate(results) if result is None]
+    if reuse and progress:
+        progress(f"  {len(runs) - len(waiting)} of {len(runs)} runs read from earlier runs in {folder}, {len(waiting)} to run")
     for index, result in zip(waiting, ngspice.run_many([runs[index] for index in waiting], jobs, kit, progress=progress)):
         results[index] = result
     rows = []
@@ -698,10 +700,25 @@ def size(corners, values, trim_table, resistors, work, kit="ihp-sg13g2", jobs=No
         passing = [known for known, rows in measured.items() if not faults(rows, share)]
         if passing and min(total(known, cmim) for known in passing) <= total(layout, cmim):
             chosen = min(passing, key=lambda known: total(known, cmim))
+
+            # the next smaller size must be seen to fail, so that every start ends on the same CC
+            below = smaller(chosen, cmim, largest)
+            if below is not None and below not in measured:
+                measure(below)
+                continue
             worst = max(measured[chosen], key=lambda row: row.ratio)
             return Sized(present, present_layout, measured[chosen], chosen, f"{worst.corner} {worst.celsius:g} C")
         measure(layout)
     raise LoopError(f"the CC search did not settle within {ATTEMPTS} sizes")
+
+
+def smaller(layout, cmim, largest, grid=GRID_UM):
+    """The next size below a layout that the search can choose, or None at the smallest plate."""
+    plates, side = layout
+    if side - grid < grid:
+        return None if plates == 1 else layout_for(total((plates - 1, largest), cmim) * (1 - 1e-9), cmim, largest)
+    below = layout_for(total((plates, side - grid), cmim) * (1 - 1e-9), cmim, largest)
+    return below if total(below, cmim) < total(layout, cmim) else None
 
 
 def table_lines(title, rows):

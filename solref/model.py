@@ -175,21 +175,54 @@ class Corner:
     temp: float
 
 
+# The keys are those that the signoff tool reads, so that a misspelt res is
+# refused instead of falling back to typ. cap, hbt, params and lib are the
+# signoff tool's own.
+CORNER_KEYS = ("name", "process", "res", "vdd", "temp", "cap", "hbt", "params", "lib")
+CORNER_NAME = re.compile(r"\w[\w.+-]*")
+
+# supply up to the lv models' maximum drain-source voltage (cornerMOSlv.lib),
+# temperature over the characterised grid and the kit's diode models
+VDD_RANGE_V  = (0.0, 1.5)
+TEMP_RANGE_C = (-40.0, 125.0)
+
+
 def read_corners(path):
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise ModelError(f"{path}: {error}") from None
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ModelError(f"{path}: corner must be an array of tables, each written [[corner]]")
     found = []
-    for entry in table.get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], entry.get("res", "typ"), float(entry["vdd"]), float(entry["temp"]))
-        except KeyError as error:
-            raise ModelError(f"{path}: a [[corner]] has no {error.args[0]}") from None
-        if corner.process not in MOS_SECTIONS or corner.res not in RES_CORNERS:
-            raise ModelError(f"{path}: corner {corner.name} has process {corner.process} and res {corner.res}")
-        found.append(corner)
+    for place, entry in enumerate(entries):
+        name = entry.get("name")
+        if not isinstance(name, str) or not CORNER_NAME.fullmatch(name):
+            raise ModelError(f"{path}: [[corner]] {place + 1} has name {name!r}; "
+                             "a name is letters, digits and _ . + -, starting with a letter, digit or _")
+        if name in (corner.name for corner in found):
+            raise ModelError(f"{path}: corner {name} is given twice")
+        for key in entry:
+            if key not in CORNER_KEYS:
+                raise ModelError(f"{path}: corner {name} has unknown key {key}; the keys are {', '.join(CORNER_KEYS)}")
+        for key in ("process", "vdd", "temp"):
+            if key not in entry:
+                raise ModelError(f"{path}: corner {name} has no {key}")
+        for key, allowed in (("process", MOS_SECTIONS), ("res", RES_CORNERS)):
+            value = entry.get(key, "typ")
+            if not isinstance(value, str) or value not in allowed:
+                raise ModelError(f"{path}: corner {name} has {key} {value}, not one of {', '.join(allowed)}")
+        for key, unit, (low, high) in (("vdd", "V", VDD_RANGE_V), ("temp", "C", TEMP_RANGE_C)):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{path}: corner {name} has {key} = {value!r}, not a finite number")
+            if not low <= value <= high:
+                raise ModelError(f"{path}: corner {name} has {key} = {value!r}, outside {low:g} to {high:g} {unit}")
+        if entry["vdd"] <= 0:
+            raise ModelError(f"{path}: corner {name} has vdd = {entry['vdd']!r}, which must be positive")
+        found.append(Corner(name, entry["process"], entry.get("res", "typ"), float(entry["vdd"]), float(entry["temp"])))
     if not found:
         raise ModelError(f"{path}: no [[corner]]")
     return found

@@ -5,12 +5,14 @@
 import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import threading
 from pathlib import Path
 
 MODELS = Path("libs.tech") / "ngspice" / "models"
 OSDI = Path("libs.tech") / "ngspice" / "osdi"
+PROGRAM = "ngspice"
 
 NAME = r"[a-z_@][\w.()\[\]@#:-]*"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
@@ -77,7 +79,16 @@ def parse(text, source="ngspice output"):
     return values
 
 
+def program():
+    """The ngspice program's path, checked before a batch starts so that a missing one stops it before any progress line."""
+    found = shutil.which(PROGRAM)
+    if found is None:
+        raise SimulationError(f"{PROGRAM} is not on the PATH; install it or add its folder to PATH")
+    return found
+
+
 def run(deck, folder, kit="ihp-sg13g2", timeout=600):
+    executable = program()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
@@ -90,14 +101,14 @@ def run(deck, folder, kit="ihp-sg13g2", timeout=600):
     environment = dict(os.environ, PDK=kit)
     try:
         result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, env=environment,
+            [executable, "-b", path.name], cwd=folder, env=environment,
             stdin=subprocess.DEVNULL, capture_output=True, timeout=timeout,
         )
     except subprocess.TimeoutExpired as expired:
         log.write_bytes((expired.stdout or b"") + (expired.stderr or b""))
         raise SimulationError(f"{path}: ngspice did not finish within {timeout} s") from None
     except FileNotFoundError:
-        raise SimulationError(f"{path}: ngspice is not on the PATH") from None
+        raise SimulationError(f"{path}: {executable} can't be started") from None
 
     output = result.stdout.decode(errors="replace")
     errors = result.stderr.decode(errors="replace")
@@ -132,6 +143,7 @@ def run_each(jobs, workers=None, kit="ihp-sg13g2", timeout=600, progress=None):
     jobs = list(jobs)
     if not jobs:
         return []
+    program()
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
     counter = Progress(len(jobs), progress)
 
@@ -151,6 +163,7 @@ def run_many(jobs, workers=None, kit="ihp-sg13g2", timeout=600, progress=None):
     jobs = list(jobs)
     if not jobs:
         return []
+    program()
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
     counter = Progress(len(jobs), progress)
 

@@ -348,6 +348,8 @@ def study(netlist_path, trim_path, work, kit="ihp-sg13g2", seeds=SEEDS, jobs=Non
         text = Path(netlist_path).read_text()
     except OSError as error:
         raise OffsetError(f"{netlist_path}: can't be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise OffsetError(f"{netlist_path}: can't be read (not UTF-8 text)") from None
     codes = trim.die_codes(trim.load(trim_path), [DIE], str(trim_path))[DIE]
     mismatch = {kind: model.read_mismatch(kind, kit) for kind in ("nmos", "pmos")}
     found, values = simulate(text, codes, work, kit, seeds, jobs, progress)

@@ -343,6 +343,9 @@ def run_pass(jobs, workers, kit, finished):
 
     if not jobs:
         return
+
+    # a missing ngspice must stop the study, or every case would fail with every option and pass as unsolved
+    ngspice.program()
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
     try:
@@ -519,6 +522,8 @@ def read_report(path):
     except OSError as error:
         raise RampError(f"{path}: can't be read ({error.strerror}); --corner merges into a whole report, "
                         f"so run the study without it first") from None
+    except UnicodeDecodeError:
+        raise RampError(f"{path}: can't be read (not UTF-8 text)") from None
     lines = text.splitlines()
     if not lines or lines[0] != TITLE:
         raise RampError(f"{path}: not a ramp report (the first line is not {TITLE!r})")
@@ -666,6 +671,8 @@ def run(limits, netlist, devices_path, sizing_path, trim_path, kit, work, report
         netlist_text = netlist.read_text()
     except OSError as error:
         raise RampError(f"{netlist}: can't be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise RampError(f"{netlist}: can't be read (not UTF-8 text)") from None
     digest = hashlib.sha256(netlist_text.encode()).hexdigest()
     if kept and kept[1] != digest:
         raise RampError(f"{report}: written from a netlist of SHA-256 {kept[1][:12]}..., but {netlist} is now "

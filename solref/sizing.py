@@ -2,10 +2,17 @@
 # sizing.py : device sizes read from design/sizing.toml
 # ---------------------------------------------------------------------------
 
+import contextlib
 import dataclasses
+import math
 import os
+import re
+import signal
+import threading
 import tomllib
 from pathlib import Path
+
+from . import checks
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
@@ -150,6 +157,65 @@ COUNTS = {f"{resistor}_{kind}" for resistor in RESISTORS for kind in RESISTOR_TY
     "r2_unit_rhigh", "r2_unit_rppd", "r4_fixed_units", "r2_code", "r4_code"}
 
 
+# ---------------------------------------------------------------------------
+# Kit ranges, in um
+# ---------------------------------------------------------------------------
+# The MOS ranges are the models' fitted ranges of checks.py. The resistor and
+# MIM ranges are those that the kit's PCells accept, from the rppd_, rhigh_
+# and cmim_ minW, minL, minLW and max entries of
+# libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json. CMIM_AREA_UM2
+# is rule MIM.g (Mim_g of the DRC deck's sg13g2_tech_default.json).
+
+def micrometres(limits):
+    return tuple(round(limit * 1e6, 6) for limit in limits)
+
+
+MOS_W_UM       = micrometres(checks.MOS_W)
+MOS_L_UM       = micrometres(checks.MOS_L)
+HV_W_UM        = micrometres(checks.HV_W)
+HV_L_UM        = micrometres(checks.HV_L)
+RESISTOR_W_UM  = micrometres((checks.RESISTOR_W_MIN, 1e-3))
+RHIGH_L_UM     = (0.96, 1000.0)
+RPPD_L_UM      = (0.5, 1000.0)
+CMIM_SIDE_UM   = (1.14, 1000.0)
+CMIM_AREA_UM2  = 5625.0
+GRID_UM        = 0.005
+
+# Counts have no kit limit. This bound keeps a mistyped count from stalling the
+# generators, and lies far above any count that fits the area row.
+COUNT_MOST     = 1000
+
+LV_MOS = "sg13_lv_nmos and sg13_lv_pmos"
+
+# field, devices it sizes, range
+RANGES = {
+    "unit_w_um":        ("sg13_lv_nmos", MOS_W_UM),
+    "unit_l_um":        ("sg13_lv_nmos", MOS_L_UM),
+    "mirror_w_um":      ("sg13_lv_pmos", MOS_W_UM),
+    "mirror_l_um":      ("sg13_lv_pmos", MOS_L_UM),
+    "load_w_um":        ("sg13_lv_pmos", MOS_W_UM),
+    "resistor_w_um":    ("rhigh and rppd", RESISTOR_W_UM),
+    "rhigh_l_um":       ("rhigh", RHIGH_L_UM),
+    "rppd_l_um":        ("rppd", RPPD_L_UM),
+    "pullup_w_um":      ("sg13_lv_pmos", MOS_W_UM),
+    "pullup_l_um":      ("sg13_lv_pmos", MOS_L_UM),
+    "tracking_w_um":    ("sg13_lv_pmos", MOS_W_UM),
+    "buffer_w_um":      (LV_MOS, MOS_W_UM),
+    "buffer_l_um":      (LV_MOS, MOS_L_UM),
+    "switch_w_um":      ("sg13_lv_nmos", MOS_W_UM),
+    "switch_l_um":      ("sg13_lv_nmos", MOS_L_UM),
+    "delay_w_um":       ("sg13_lv_nmos", MOS_W_UM),
+    "delay_l_um":       ("sg13_lv_nmos", MOS_L_UM),
+    "cc_w_um":          ("cap_cmim", CMIM_SIDE_UM),
+    "cc_l_um":          ("cap_cmim", CMIM_SIDE_UM),
+    "r4_unit_l_um":     ("rhigh", RHIGH_L_UM),
+    "trim_switch_w_um": ("sg13_hv_nmos", HV_W_UM),
+    "trim_switch_l_um": ("sg13_hv_nmos", HV_L_UM),
+    "logic_w_um":       (LV_MOS, MOS_W_UM),
+    "logic_l_um":       (LV_MOS, MOS_L_UM),
+}
+
+
 def load(path=SIZING):
     path = Path(path)
     try:
@@ -186,13 +252,26 @@ def load(path=SIZING):
             continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
             raise SizingError(f"{path}: [{group}] {key} = {value!r} is not {'a whole number' if kind is int else 'a number'}")
+        if not math.isfinite(value):
+            raise SizingError(f"{path}: [{group}] {key} = {value!r} is not a finite number")
         if field in COUNTS:
             if value < 0:
                 raise SizingError(f"{path}: [{group}] {key} = {value!r} must not be negative")
         elif value <= 0:
             raise SizingError(f"{path}: [{group}] {key} = {value!r} must be positive")
+        if field in RANGES:
+            device, (low, high) = RANGES[field]
+            if not low <= value <= high:
+                raise SizingError(f"{path}: [{group}] {key} = {value!r} is outside {low:g} to {high:g} um, the range of {device}")
+            if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+                raise SizingError(f"{path}: [{group}] {key} = {value!r} is off the kit's {GRID_UM:g} um grid")
+        if kind is int and value > COUNT_MOST:
+            raise SizingError(f"{path}: [{group}] {key} = {value!r} is over {COUNT_MOST}, the most that the tool draws")
         values[field] = kind(value)
     sizes = Sizing(**values)
+    if sizes.cc_w_um * sizes.cc_l_um > CMIM_AREA_UM2:
+        raise SizingError(f"{path}: [compensation] w_um x l_um = {sizes.cc_w_um:g} x {sizes.cc_l_um:g} um is "
+                          f"{sizes.cc_w_um * sizes.cc_l_um:g} um2, over the {CMIM_AREA_UM2:g} um2 of one cap_cmim (rule MIM.g)")
     for resistor in RESISTORS:
         if sum(sizes.segments(resistor).values()) < 1 and not (resistor == "r4" and sizes.r4_fixed_units):
             raise SizingError(f"{path}: {resistor.upper()} has no segment of either type")
@@ -211,6 +290,8 @@ def whole_list(path, group, key, value, length):
     for item in value:
         if isinstance(item, bool) or not isinstance(item, int) or item < 1:
             raise SizingError(f"{path}: [{group}] {key} holds {item!r}, which is not a positive whole number")
+        if item > COUNT_MOST:
+            raise SizingError(f"{path}: [{group}] {key} holds {item!r}, over {COUNT_MOST}, the most that the tool draws")
     return tuple(value)
 
 
@@ -239,25 +320,113 @@ def changes(old, new):
             for table, key, field in LAYOUT if getattr(old, field) != getattr(new, field)]
 
 
+# temporary of a staged write, .NAME.PID.partial beside its target
+PARTIAL = re.compile(r"\..+\.(\d+)\.partial")
+
+
 def write_all(outputs):
     """Every (path, text) written, or none changed.
 
     Each text goes to a temporary file beside its target first, so that a
     missing folder or a full disk stops the command before any target moves.
+    SIGINT and SIGTERM are held off while the temporaries are renamed, so a
+    signal that arrives then is delivered once every target is new.
     """
+    outputs = [(Path(path), text) for path, text in outputs]
+    check_targets([path for path, _ in outputs])
+    for folder in dict.fromkeys(path.parent for path, _ in outputs):
+        remove_leftovers(folder)
+
+    # the earlier tool named its temporaries without the process number
+    for path, _ in outputs:
+        earlier = path.with_name(f".{path.name}.partial")
+        if earlier.is_file():
+            earlier.unlink(missing_ok=True)
+
     staged = []
     try:
         for path, text in outputs:
-            path = Path(path)
-            temporary = path.with_name(f".{path.name}.partial")
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.partial")
+            staged.append((temporary, path))
             try:
                 temporary.write_text(text)
             except OSError as error:
                 raise SizingError(f"{path}: can't be written ({error}); nothing was changed") from None
-            staged.append((temporary, path))
-        for temporary, path in staged:
-            os.replace(temporary, path)
-        staged = []
+
+        with signals_held():
+            for index, (temporary, path) in enumerate(staged):
+                try:
+                    os.replace(temporary, path)
+                except OSError as error:
+                    done = ", ".join(str(target) for _, target in staged[:index])
+                    raise SizingError(f"{path}: can't be replaced ({error}); "
+                                      + (f"{done} were replaced before it" if done else "nothing was changed")) from None
+            staged = []
     finally:
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)
+
+
+@contextlib.contextmanager
+def signals_held():
+    """SIGINT and SIGTERM recorded while the block runs, and raised again once it has ended."""
+    # A signal mask would hold for the calling thread only, and the numeric
+    # libraries that the cells import start threads of their own, which would
+    # take a process-wide SIGTERM and die at once. The handlers are swapped
+    # instead, which Python runs in the main thread whichever thread took it.
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    caught = []
+    earlier = {number: signal.signal(number, lambda number, frame: caught.append(number)) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        yield
+    finally:
+        # signal.signal runs pending handlers before it swaps, so none is lost here
+        for number, handler in earlier.items():
+            signal.signal(number, signal.SIG_DFL if handler is None else handler)
+        for number in dict.fromkeys(caught):
+            signal.raise_signal(number)
+
+
+def check_writable(paths):
+    """Stop before a long run when a target could not be written at its end."""
+    check_targets([Path(path) for path in paths])
+    for path in map(Path, paths):
+        if not path.parent.is_dir():
+            raise SizingError(f"{path}: its folder {path.parent} does not exist; nothing was changed")
+
+
+def check_targets(paths):
+    """Stop before any write on a target that is a folder or that is named twice."""
+    seen = set()
+    for path in paths:
+        if path.is_dir():
+            raise SizingError(f"{path}: is a folder, not a file; nothing was changed")
+        if path.resolve() in seen:
+            raise SizingError(f"{path}: is named twice among the outputs; nothing was changed")
+        seen.add(path.resolve())
+
+
+def remove_leftovers(folder):
+    """Temporaries left in folder by writes whose process has ended, such as one killed while staging."""
+    try:
+        entries = list(folder.iterdir())
+    except OSError:
+        return
+    for entry in entries:
+        found = PARTIAL.fullmatch(entry.name)
+        if found and not running(int(found[1])) and entry.is_file():
+            entry.unlink(missing_ok=True)
+
+
+def running(pid):
+    if pid == os.getpid():
+        return True
+    try:
+        os.kill(pid, 0)
+    except (ProcessLookupError, OverflowError):
+        return False
+    except OSError:
+        return True
+    return True

@@ -4,10 +4,14 @@
 
 import dataclasses
 import math
+import re
+from pathlib import Path
 
 import numpy
 
 from . import characterise, model
+
+GENERATOR = "python -m solref solve"
 
 TARGET_V           = 0.500
 SUPPLY_LIMIT_A     = 1.5e-6
@@ -613,6 +617,17 @@ def switch_counts(resistors, sizing):
     return dataclasses.replace(sizing, r2_switches=tuple(r2_switches), r4_switches=tuple(r4_switches))
 
 
+def provenance(path):
+    """The writer line of the new sizing file, keeping the loop tool's part where the old file names it."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError):
+        text = ""
+    found = re.search(r"(?m)^# Written by (.*)\.$", text)
+    loop_part = "[compensation] by python -m solref loop"
+    return f"{GENERATOR}, {loop_part}" if found and loop_part in found[1] else GENERATOR
+
+
 def drawn(resistors, mismatch, sizing, candidate, search=None):
     """The candidate's sizes, with each resistance rounded to whole segments of its types and the trim strings sized.
 
@@ -730,7 +745,7 @@ def candidate_line(candidate, chosen):
             f" {candidate.pair_offset * 1e3:5.2f} {candidate.area_um2:7.0f}  {candidate.reason or 'kept'}")
 
 
-def report_text(search, candidates, chosen, solved, labels, reports, crossing_reports):
+def report_text(search, candidates, chosen, solved, labels, reports, crossing_reports, made_for=()):
     thermal_hot = float(search.thermal[search.hot])
     crossing_levels = [chosen.corners[condition.name]["vref_27"] for condition in search.conditions if not condition.signoff]
     lines = [
@@ -746,6 +761,8 @@ def report_text(search, candidates, chosen, solved, labels, reports, crossing_re
         "",
         f"{labels[0]} is the falling term and {labels[1]} the rising term at {model.SLOPE_C:g} C at tt (drawn network).",
     ]
+    if made_for:
+        lines += ["", "Made for the kit and signoff corners below (name, process, resistor corner, supply, temperature).", *made_for]
 
     lines += rule("Chosen point")
     lines += [

@@ -412,38 +412,82 @@ def covered_sigma(crossing_v, typical_v, ladder, target=TARGET_V):
 # Records
 # ---------------------------------------------------------------------------
 
+def is_code(value):
+    return isinstance(value, int) and not isinstance(value, bool) and 0 <= value < CODES
+
+
+def is_finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def load(path):
     path = Path(path)
     try:
         table = json.loads(path.read_text())
     except OSError as error:
         raise TrimError(f"{path}: can't be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise TrimError(f"{path}: can't be read ({error})") from None
     except json.JSONDecodeError as error:
         raise TrimError(f"{path}: not JSON ({error})") from None
+    if not isinstance(table, dict):
+        raise TrimError(f"{path}: the top level is not an object")
     for key in ("generator", "r2_probes", "probe_r4", "coefficients", "g", "drawn", "band"):
         if key not in table:
             raise TrimError(f"{path}: has no {key}")
+    if not isinstance(table["generator"], str):
+        raise TrimError(f"{path}: generator {table['generator']!r} is not a string")
     drawn, band = table["drawn"], table["band"]
-    if not isinstance(drawn, int) or isinstance(drawn, bool) or not 0 <= drawn < CODES:
+    if not is_code(drawn):
         raise TrimError(f"{path}: drawn code {drawn!r} is not a code from 0 to {CODES - 1}")
-    if not isinstance(band, list) or len(band) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-                                                               and math.isfinite(value) for value in band) \
+    if not isinstance(band, list) or len(band) != 2 or not all(is_finite(value) for value in band) \
             or not 0 <= band[0] <= CODES - 1 or band[1] < 0:
         raise TrimError(f"{path}: band {band!r} is not a centre from 0 to {CODES - 1} and a width of 0 or more")
     table["band"] = tuple(float(value) for value in band)
-    table["g"] = numpy.array(table["g"], dtype=float)
-    if len(table["coefficients"]) != 3 or len(table["g"]) != CODES:
-        raise TrimError(f"{path}: the rule needs 3 coefficients and {CODES} conductance ratios")
+
+    # rule
+    coefficients = table["coefficients"]
+    if not isinstance(coefficients, list) or len(coefficients) != 3 or not all(is_finite(value) for value in coefficients):
+        raise TrimError(f"{path}: coefficients {coefficients!r}; the rule needs 3 coefficients, each a finite number")
+    ratios = table["g"]
+    if not isinstance(ratios, list) or len(ratios) != CODES:
+        raise TrimError(f"{path}: g must be a list of {CODES} conductance ratios, one a code")
+    for code, value in enumerate(ratios):
+        if not is_finite(value) or value <= 0:
+            raise TrimError(f"{path}: g[{code}] = {value!r} is not a finite positive number")
+
+    # Each code takes R2 units out, so g must rise with the code, and the
+    # rule's shares and the probe split divide by its steps.
+    if any(later <= earlier for earlier, later in zip(ratios, ratios[1:])):
+        raise TrimError(f"{path}: g does not rise with the code")
+    table["g"] = numpy.array(ratios, dtype=float)
+
+    # The rule's coefficients hold only at the tool's own probe codes.
+    probes, probe_r4 = table["r2_probes"], table["probe_r4"]
+    if not isinstance(probes, list) or len(probes) != 2 or not all(is_code(code) for code in probes):
+        raise TrimError(f"{path}: r2_probes {probes!r} is not two codes from 0 to {CODES - 1}")
+    if not is_code(probe_r4):
+        raise TrimError(f"{path}: probe_r4 {probe_r4!r} is not a code from 0 to {CODES - 1}")
+    if tuple(probes) != R2_PROBES or probe_r4 != PROBE_R4:
+        raise TrimError(f"{path}: r2_probes {probes} and probe_r4 {probe_r4} differ from the tool's probe codes "
+                        f"{list(R2_PROBES)} and {PROBE_R4}; run python -m solref trim")
+
+    if "rows" not in table:
+        raise TrimError(f"{path}: has no rows")
+    die_codes(table, [], str(path))
     return table
 
 
 def die_codes(table, names, source="design/trim.json"):
     """The R2 and R4 codes of each die named, from the trim table's rows, one row a die."""
     found = {}
-    for row in table.get("rows", []):
+    rows = table.get("rows", [])
+    if not isinstance(rows, list):
+        raise TrimError(f"{source}: rows is not a list of dies")
+    for row in rows:
         name = row.get("die") if isinstance(row, dict) else None
         codes = tuple(row.get(key) for key in ("r2_code", "r4_code")) if name else ()
-        if not isinstance(name, str) or not all(isinstance(code, int) and not isinstance(code, bool) for code in codes):
+        if not isinstance(name, str) or not name or not all(isinstance(code, int) and not isinstance(code, bool) for code in codes):
             raise TrimError(f"{source}: a row without a die name and two whole codes ({row!r})")
         if not all(0 <= code < CODES for code in codes):
             raise TrimError(f"{source}: die {name} has codes {codes}, outside 0 to {CODES - 1}")
@@ -488,6 +532,9 @@ def run_dies(found, netlist_text, work, kit, jobs=None, progress=None, reuse=Fal
     digests = {name: hashlib.sha256(path.read_bytes()).hexdigest() for name, path in netlists.items()}
     runs = [(deck(die, netlists[die.crossing], kit) + f"* netlist sha256 {digests[die.crossing]}\n", work / die.name) for die in found]
     kept = [earlier(folder, text + "\n" if not text.endswith("\n") else text) if reuse else None for text, folder in runs]
+    if reuse and progress:
+        waiting = kept.count(None)
+        progress(f"  {len(runs) - waiting} of {len(runs)} dies read from earlier runs in {work}, {waiting} to run")
     fresh = ngspice.run_each([run for run, values in zip(runs, kept) if values is None], jobs, kit, progress=progress)
     fresh.reverse()
     results = [values if values is not None else fresh.pop() for values in kept]
@@ -757,11 +804,17 @@ def rule_block(table):
     return "\n".join(lines)
 
 
-def with_rule(bench_text, table, source="the bench"):
-    """The bench with its procedure block replaced by the table's."""
+def block_span(bench_text, source="the bench"):
+    """Where the bench's procedure block starts and where its end marker starts."""
     start, stop = bench_text.find(BEGIN), bench_text.find(END)
     if start < 0 or stop < start:
         raise TrimError(f"{source} has no '{BEGIN}' ... '{END}' block")
+    return start, stop
+
+
+def with_rule(bench_text, table, source="the bench"):
+    """The bench with its procedure block replaced by the table's."""
+    start, stop = block_span(bench_text, source)
     return bench_text[:start] + rule_block(table) + bench_text[stop + len(END):]
 
 
@@ -785,6 +838,8 @@ def bench_codes(folder):
             deck, log = (run / "run.sp").read_text(), (run / "run.log").read_text()
         except OSError as error:
             raise TrimError(f"{run}: can't be read ({error.strerror})") from None
+        except UnicodeDecodeError:
+            raise TrimError(f"{run}: can't be read (not UTF-8 text)") from None
         # a sample's folder is named after its seed, which its deck must hold
         sample = re.fullmatch(r"\w+_sample_(\d+)", run.name)
         seed = SEED_LINE.search(deck)

@@ -225,6 +225,28 @@ def test_search_stops_at_the_smallest_passing_side(monkeypatch, resistors):
     assert sized.condition == "ss_cold_low -40 C"
 
 
+@pytest.mark.parametrize("largest", [200.0, 60.0])
+def test_search_ends_on_the_same_cc_from_every_start(monkeypatch, resistors, largest):
+    """Started below, at and above its own answer, the search gives that answer again."""
+    monkeypatch.setattr(loop, "sweep", fake_sweep)
+    values = dataclasses.replace(sizing.Sizing(), cc_w_um=40.0, cc_l_um=40.0, cc_plates=1)
+    first = loop.size(SEARCH_CORNERS, values, SEARCH_TRIM, resistors, "unused", largest=largest).chosen_layout
+    plates, side = first
+    for start in ((1, 20.0), first, (plates, side + 10 * loop.GRID_UM), (plates, side - loop.GRID_UM)):
+        started = dataclasses.replace(values, cc_plates=start[0], cc_w_um=start[1], cc_l_um=start[1])
+        assert loop.size(SEARCH_CORNERS, started, SEARCH_TRIM, resistors, "unused", largest=largest).chosen_layout == first
+
+
+def test_next_smaller_size_lies_below_on_the_grid():
+    cmim = loop.read_cmim()
+    assert loop.smaller((1, 40.0), cmim, 75.0) == (1, 39.5)
+    assert loop.smaller((1, loop.GRID_UM), cmim, 75.0) is None
+    assert loop.smaller((2, 60.0), cmim, 75.0) == (2, 59.5)
+
+    # two plates of 53 um hold less than one of 75 um, so the search takes the single plate
+    assert loop.smaller((2, 53.5), cmim, 75.0) == (1, 75.0)
+
+
 def test_search_splits_cc_into_plates_of_the_largest_side_at_most(monkeypatch, resistors):
     monkeypatch.setattr(loop, "sweep", fake_sweep)
     values = dataclasses.replace(sizing.Sizing(), cc_w_um=40.0, cc_l_um=40.0)

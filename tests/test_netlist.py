@@ -180,7 +180,7 @@ def test_every_key_round_trips_to_its_own_field(tmp_path):
         elif field.name.endswith("_code"):
             values[field.name] = index % sizing.CODES
         else:
-            values[field.name] = index + 1 if field.type in (int, "int") else index + 1.5
+            values[field.name] = index + 1 if field.type in (int, "int") else (index + 10) / 10
     distinct = sizing.Sizing(**values)
     path = tmp_path / "sizing.toml"
     path.write_text(sizing.dump(distinct, "test"))

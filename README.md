@@ -84,17 +84,17 @@ Gate tunnelling holds the area of every group whose gate sits on VA, VB, VFB or 
 
 ## 6 Loop and start-up
 
-The amplifier drives the mirror gates (VFB), and CC from VFB to VDD sets the loop's dominant pole. The mirror node X of MP5 and MP6 gives the next pole, f_X, at only 70 to 88 kHz, and because M1 runs in moderate inversion the loop also has a right-half-plane zero below f_X, at 0.58 to 0.68 f_X. `python -m solref loop` measures both, with 1/gm1, 1/gm2 and the core-node poles, at every corner and at -40, 27 and 125 C, and sizes CC so that the unity-gain frequency stays at or below 0.15 f_X everywhere (design/loop_report.txt). One MIM device may cover at most 5625 um2 (rule MIM.g), so CC is drawn as equal plates in parallel. The table below gives the chosen CC and the loop bench's figures on the schematic (`signoff sim signoff/solref.toml loop --schematic`).
+The amplifier drives the mirror gates (VFB), and CC from VFB to VDD sets the loop's dominant pole. The mirror node X of MP5 and MP6 gives the next pole, f_X, at only 70 to 88 kHz, and because M1 runs in moderate inversion the loop also has a right-half-plane zero below f_X, at 0.52 to 0.72 f_X. `python -m solref loop` measures both, with 1/gm1, 1/gm2 and the core-node poles, at every corner and at -40, 27 and 125 C, and sizes CC so that the unity-gain frequency stays at or below 0.15 f_X everywhere (design/loop_report.txt). One MIM device may cover at most 5625 um2 (rule MIM.g), so CC is drawn as equal plates in parallel. The table below gives the chosen CC and the loop bench's figures on the schematic (`signoff sim signoff/solref.toml loop --schematic`).
 
 | Quantity | Value |
 |---|---|
-| CC | 15.1 pF, two cap_cmim plates of 71 x 71 um (10082 um2) |
-| Worst unity-gain frequency, from the loop tool | 0.149 f_X at ss_cold_low, -40 C |
-| Least phase margin | 60.1 deg at ss_cold_low |
-| Unity-gain frequency | 7.0 to 10.4 kHz |
+| CC | 14.5 pF, two cap_cmim plates of 69.5 x 69.5 um (9660 um2) |
+| Worst unity-gain frequency, from the loop tool | 0.1497 f_X at ss_cold_low, -40 C |
+| Least phase margin | 59.1 deg at ss_cold_low |
+| Unity-gain frequency | 7.2 to 10.8 kHz |
 | Loop gain at low frequency | 34 to 47 dB |
 
-The loop tool's report was written before the start-up gained MSM and its eight-device MS1, and gives 59.3 deg at ss_cold_low. The table's margin is the loop bench's on the present netlist.
+The loop tool takes the smallest plate on its 0.5 um grid that meets 0.15 f_X and confirms that the next smaller one fails, so a rerun from any starting CC ends on the same plates. Its own least margin, 59.1 deg at ss_cold_low and -40 C, agrees with the loop bench. The CC of 15.1 pF (two plates of 71 x 71 um) that stood before had been sized on the netlist before the start-up gained MSM and its eight-device MS1. On the present netlist the tool needs 14.5 pF, and with 15.1 pF the loop bench gave 60.1 deg.
 
 With the 2.41 pF of the first sizes the loop had -2.6 deg at ss_cold_low and 0.6 deg at ff_cold_high_rhigh. At tt and -40 C the on state then rang by about 1 mV without decay after a 10 mV supply step, and a 10 us supply ramp from 0 V ended in a relaxation oscillation of VREF between 0.14 and 1.05 V, which the start-up restarted in every cycle (doc/design_review.rst, finding L1).
 
@@ -114,13 +114,13 @@ The settling time misses the 200 us of the startup_time row at ff_hot_low and 12
 
 ## 7 Sizing tool
 
-The tool is run on purpose, never by `make` or CI, and its outputs are committed. Each command is started from the project's root as `PYTHONPATH=. .venv/bin/python -m solref COMMAND`. A command writes its files only after all of its steps have succeeded, and a bad input stops it with a message and exit code 2.
+The tool's outputs are committed. `make` runs `netlist` whenever design/sizing.toml or a source of the tool is newer than the netlists, `make characterise` and `make solve` run those two steps on request, and signoff runs the two benches named below the table. Every other command is run on purpose only, never by `make` or CI. Each command is started from the project's root as `PYTHONPATH=. .venv/bin/python -m solref COMMAND`. A command writes its files only after all of its steps have succeeded, and a bad input stops it with a message and exit code 2.
 
 | Command | Does |
 |---|---|
 | `first-sizes` | writes the plan's starting sizes to design/sizing.toml and lists each value it overwrote |
-| `characterise` | tabulates the diode-connected unit stacks of every search geometry and the mirror stack's output ratio at every MOS section over -40 to 125 C, into design/devices.json (`--jobs` sets the parallel ngspice runs) |
-| `solve` | searches the design point over the signoff corners and the crossings, and writes design/sizing.toml and design/solve_report.txt |
+| `characterise` | tabulates the diode-connected unit stacks of every search geometry and the mirror stack's output ratio at every MOS section over -40 to 125 C, into design/devices.json, which records the kit and the signoff corners of `--limits` (`--jobs` sets the parallel ngspice runs) |
+| `solve` | searches the design point over the signoff corners and the crossings, and writes design/sizing.toml and design/solve_report.txt, which records the kit and the signoff corners |
 | `predict --corner NAME` | prints VREF(T) and the box TC of one signoff corner from the equation |
 | `netlist` | writes the netlists in netlist/ from design/sizing.toml |
 | `ramp` | sweeps the supply up slowly at every corner and both crossings, at each die's trim codes with 0, ±1.5 and ±3 sigma of amplifier offset, checks MS1's leakage at ff_hot_high, and writes design/ramp_report.txt (`--jobs`, `--corner` reruns one die and merges it, `--trim`, `--write-failing`) |
@@ -131,6 +131,36 @@ The tool is run on purpose, never by `make` or CI, and its outputs are committed
 | `loop` | measures the loop's poles, zero and unity-gain frequency at every corner and at -40, 27 and 125 C, sizes CC for at most 0.15 f_X, and writes design/loop_report.txt and [compensation] of design/sizing.toml (`--jobs`, `--reuse`) |
 
 The predict bench (`predict-bench`) and the loop bench (`loop-bench`) are run by signoff at each corner. The first compares the equation with ngspice, and the second is described in section 6.
+
+The options shared by several commands are listed below.
+
+| Option | Meaning |
+|---|---|
+| `--jobs N` | ngspice runs at once, one for each core by default |
+| `--kit NAME` | the PDK under $PDK_ROOT, ihp-sg13g2 by default and the only kit that the tool knows |
+| `--limits PATH` | the specification whose corners are used, signoff/solref.limits.toml by default |
+| `--corner NAME` | a signoff corner of the limits file, for `predict`, `ramp` and `trim-benchmark`, the last two also taking the crossings tt_rhigh_up and tt_rppd_up |
+| `--reuse` | reads every run whose folder under `--work` holds a finished run of the same deck, and prints how many runs were read and how many are started |
+
+The help of each command lists the corner names of the default limits file, and a wrong name stops the command with the valid names.
+
+`predict`, `solve`, `trim` and `loop` compare the corners of the limits file with those that design/devices.json and design/solve_report.txt were made for. A corner added, removed or changed stops the command with exit code 2 and the step to rerun (`characterise` or `solve`, then the steps after it in section 9).
+
+Every value read from design/sizing.toml, design/devices.json, design/trim.json and the limits file is checked for its type, for being finite and for its range before anything is written. The message of a bad value names the file, the key and the allowed range. The ranges of the sizes are listed below, each a size in um on the kit's 0.005 um grid. A count (units, devices in series, segments, plates, steps) must be a whole number of at most 1000.
+
+| Sizes | Range | Source |
+|---|---|---|
+| sg13_lv_nmos and sg13_lv_pmos widths | 0.15 to 10 um | the fitted range of the kit's models |
+| sg13_lv_nmos and sg13_lv_pmos lengths | 0.13 to 10 um | the fitted range of the kit's models |
+| sg13_hv_nmos trim switch width and length | 0.35 to 10 um and 0.45 to 10 um | the fitted range of the kit's models |
+| rhigh and rppd width | 0.5 to 1000 um | the kit's PCells |
+| rhigh segment and R4 unit length | 0.96 to 1000 um | the kit's PCells |
+| rppd segment length | 0.5 to 1000 um | the kit's PCells |
+| cap_cmim plate side | 1.14 to 1000 um, at most 5625 um2 a plate | the kit's PCells and rule MIM.g |
+
+A corner of the limits file needs a supply above 0 and at most 1.5 V (the lv devices' largest drain-source voltage) and a temperature of -40 to 125 C (the characterised grid).
+
+The files of one command are first written to temporaries beside their targets (.NAME.PID.partial) and then renamed together, with SIGINT and SIGTERM held off during the renames. An interrupted command therefore leaves either every old file or every new one. A temporary left by a killed command is removed by the next write into its folder and is hidden by .gitignore until then. A target that is a folder, or a `netlist --output` that is a file or can't be created, stops the command before any file changes. A command that runs ngspice first checks that ngspice is on the PATH.
 
 ## 8 Known misses
 
