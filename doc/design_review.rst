@@ -415,7 +415,7 @@ The tracking pull-up MSM and the two-plate CC of section 8 were given to a reade
      - MSM follows the branch current of the moment, which CC keeps small while the supply rises, so MS1 lets go at VA of 24 to 95 mV against an on-state VA of about 310 mV. At ff_hot_low and 125 C with +3 sigma of offset VREF settled in 204 to 206 us, and ramps of 1 and 3 ms fired the start-up twice. A 20 us dropout to 0 V needed 320 us before VREF was back above 0.45 V.
      - medium
      - Not fixed. The release needs a condition that follows the on state itself, such as sense stacks that match M1 within VA's gate budget, or a hold time. Every 10 us, 1 us and 1 ms ramp of the review started, so the starts row holds, and the startup_time row (stretch) stays open.
-     - The startup_time row, 285.9 us worst with the eight-device MS1 (signoff sim startup --schematic), and signoff/pending.
+     - The startup_time row, 285.9 us worst with the eight-device MS1 and CC of 15.1 pF, and 268.5 us with the 14.5 pF of finding F1 (signoff sim startup --schematic), and signoff/pending.
    * - W3
      - MS1 leaked 0.949 nA at ff_hot_high and 125 C, 0.96% of the diode current, over the 0.5% that the start-up issue allows, and 1.31% with wcs resistors at ff and 125 C. With eight devices in series it leaks 0.473 nA, 0.48% at ff_hot_high and 0.65% with wcs resistors, and the start-up is slower.
      - medium
@@ -532,3 +532,58 @@ The band of finding O3, in its first form of one whole code either side of the d
      - medium
      - Not fixed. Both are the R4 range and the rule's reach named in findings R3 and V1, not the band's doing.
      - signoff/pending's solref-open:trim row.
+
+12 Findings of the tool's rerun on a fresh clone
+================================================
+
+The sizing tool was run on a fresh clone as a new user would run it, and every step of the chain of README section 9 was run again from characterise. The rows below give what was found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - python -m solref loop rewrote design/sizing.toml, from two 71 x 71 um plates (15.15 pF) to two 69.5 x 69.5 um plates (14.51 pF), because the committed CC had been sized before the start-up gained MSM and its eight-device MS1. The search also stopped at the first size that passed, so a second run from a smaller start could end one grid step lower.
+     - medium
+     - The chain was run again and its outputs committed. The search now measures the next smaller size on its 0.5 um grid and keeps a size only when that one fails, so every start ends on the same plates. CC is two 69.5 x 69.5 um plates, the loop tool's least margin is 59.1 deg at ss_cold_low and -40 C, and the next step, 69 um, gives 0.1515 f_X there (the runs of the loop tool in build/loop).
+     - tests/test_loop.py (test_search_ends_on_the_same_cc_from_every_start and test_next_smaller_size_lies_below_on_the_grid), a second loop run on the committed files that changed nothing, and make reproduce (README section 9).
+   * - F2
+     - design/offset_report.txt predated the last netlist change, and a rerun moved the total referred to the amplifier input from 1.548 to 1.549 mV.
+     - low
+     - Written again. A second run gives the same file.
+     - make reproduce.
+   * - F3
+     - The fault small_compensation patched the two 71 um plates, so it would no longer have applied after F1, and swap_r1_r2 applied only at an offset of 59 lines after the limits reader grew. Nothing tested that a fault's patch still applies.
+     - medium
+     - Both patches made again against the present files.
+     - tests/test_faults.py (every [[fault]] patch applies without offset or fuzz, and small_compensation leaves one 40 x 40 um plate).
+   * - F4
+     - A bad value in a design file or the limits file ended in a traceback (nan, inf or 1e300 in design/sizing.toml, g = "abc" or coefficients = 3 in design/trim.json, vdd = "1.2V" in the limits file) or passed unnoticed (a width of 0.001 um was written into the netlists).
+     - high
+     - Every value read from design/sizing.toml, design/devices.json, design/trim.json and the limits file is checked for type, finiteness and range before anything is written. The sizes hold the kit's model and PCell ranges and its 0.005 um grid, and a count holds at most 1000. A bad value stops the command with exit code 2 and a message naming the file, the key and the range.
+     - tests/test_inputs.py (each bad value, each range just inside and just outside, and missing and garbled files, each with no file changed).
+   * - F5
+     - A limits file with a corner removed was accepted by predict --corner tt without a word, although design/devices.json and the solve were made for the old corner set.
+     - medium
+     - design/devices.json and design/solve_report.txt record the kit and the signoff corners they were made for. predict, solve, trim and loop stop with exit code 2 and the step to rerun when a corner is added, removed or changed.
+     - tests/test_record.py (a removed, a changed and a renamed corner for each of the four commands, and records that are missing or garbled).
+   * - F6
+     - An interrupted netlist command (SIGTERM between the renames, with a one-second sleep injected after each write) left solref_pair.spice new and solref_vref.spice old, and hidden temporaries that .gitignore did not hide. Blocking the signals with a thread's signal mask did not help, because the cell generators start threads that then take the signal.
+     - medium
+     - The temporaries are renamed with SIGINT and SIGTERM caught and held until the last rename. A temporary of an ended process is removed by the next write into its folder, and .gitignore hides the pattern.
+     - tests/test_writes.py (SIGTERM and SIGINT while staging and while renaming, and leftovers of ended and running writes).
+   * - F7
+     - offset with no ngspice on the PATH printed "77 of 77 ngspice runs done" before its error, and trim read its benches and checked its output paths only after its ngspice runs.
+     - low
+     - Every command that runs ngspice looks for the program first. trim reads its benches, and the long commands check that their outputs can be written, before the first run.
+     - tests/test_writes.py (test_missing_ngspice_stops_before_any_run, test_trim_refuses_a_bad_bench_before_any_run and test_long_command_refuses_a_report_in_a_missing_folder_before_any_run).
+   * - F8
+     - solve wrote design/sizing.toml with the writer line "python -m solref solve", dropping the loop tool's part for [compensation], which solve keeps unchanged.
+     - low
+     - solve keeps the loop tool's part of the writer line where the old file names it.
+     - make reproduce, which reruns solve on a fresh clone and finds no change.

@@ -34,6 +34,15 @@ def snapshot(folder):
             for path in sorted(folder.rglob("*"))}
 
 
+def written(path, text):
+    """path holding text or bytes, or absent for None."""
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
+        path.write_text(text)
+    return path
+
+
 def refused(capsys, folder, *arguments):
     """main's exit code and message, every file under folder left as it was."""
     capsys.readouterr()
@@ -175,11 +184,7 @@ def test_cmim_area_limit(tmp_path, first_values, side, inside):
 
 @pytest.mark.parametrize("text", [None, "[unit_nmos\nw_um = 0.7\n", b"\xff\xfe\x00"])
 def test_netlist_refuses_a_missing_or_garbled_sizing(capsys, tmp_path, text):
-    path = tmp_path / "sizing.toml"
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    elif text is not None:
-        path.write_text(text)
+    path = written(tmp_path / "sizing.toml", text)
     code, message = refused(capsys, tmp_path, "netlist", "--sizing", path, "--output", tmp_path / "netlist")
     assert code == 2 and str(path) in message
 
@@ -259,11 +264,7 @@ def test_corner_at_a_limit_is_read(tmp_path, old, new):
     ('corner = ["tt"]\n', "corner must be an array of tables"),
 ])
 def test_predict_refuses_a_missing_or_garbled_limits_file(capsys, tmp_path, text, shown):
-    path = tmp_path / "limits.toml"
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    elif text is not None:
-        path.write_text(text)
+    path = written(tmp_path / "limits.toml", text)
     code, message = refused(capsys, tmp_path, "predict", "--corner", "tt", "--limits", path)
     assert code == 2 and str(path) in message and shown in message
 
@@ -338,11 +339,7 @@ def test_device_table_at_a_limit(good_devices, keys, value, inside):
 
 @pytest.mark.parametrize("text", [None, '{"generator": "x", ', b"\xff\xfe\x00"])
 def test_predict_refuses_a_missing_or_garbled_device_table(capsys, tmp_path, cases, text):
-    path = tmp_path / "devices.json"
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    elif text is not None:
-        path.write_text(text)
+    path = written(tmp_path / "devices.json", text)
     code, message = refused(capsys, tmp_path, "predict", "--corner", "tt", "--devices", path,
                             "--sizing", cases / "sizing" / "first_values.toml")
     assert code == 2 and str(path) in message
@@ -414,11 +411,7 @@ def test_trim_row_codes_at_a_limit(tmp_path, good_trim, codes, inside):
 
 @pytest.mark.parametrize("text", [None, '{"generator": "x", "g": [1, 2', "[1, 2]", b"\xff\xfe\x00"])
 def test_trim_compare_refuses_a_missing_or_garbled_table(capsys, tmp_path, text):
-    path = tmp_path / "trim.json"
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    elif text is not None:
-        path.write_text(text)
+    path = written(tmp_path / "trim.json", text)
     code, message = refused(capsys, tmp_path, "trim-compare", "--trim", path, "--runs", tmp_path / "runs",
                             "--report", tmp_path / "trim_compare.txt")
     assert code == 2 and str(path) in message

@@ -6,12 +6,13 @@ The sizes live in design/sizing.toml. Hdl21 generators in solref/ write the SPIC
 
 ## 1 Set-up
 
-Two commands build and test the project from a fresh clone.
+Two commands build and test the project from a fresh clone, and a third checks that the committed design is what the sizing tool gives.
 
 | Command | Does |
 |---|---|
 | `make` | creates .venv with the pinned Python packages, writes the netlists and draws the layouts into build/gds/ |
 | `make test` | runs the pytest tests, prints the open items of signoff/pending and runs `signoff run signoff/solref.toml` |
+| `make reproduce` | reruns the sizing chain on a fresh clone and fails on any changed file (section 9, not part of CI) |
 
 The machine must have ngspice, KLayout, Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT.
 
@@ -105,12 +106,12 @@ The start-up senses VA through two single devices of the diode unit (MSN) agains
 | Quantity | Value |
 |---|---|
 | Runs started, every corner at -40, 27 and 125 C | 24 of 24 |
-| Settling time after a 10 us ramp | 52.7 to 285.9 us, worst at ff_hot_low and 125 C |
+| Settling time after a 10 us ramp | 50.0 to 268.5 us, worst at ff_hot_low and 125 C |
 | Slow-ramp cases started, 10 dies at 3 temperatures and 5 offsets | 147 of 150, none hung or held |
 | MS1 leakage at ff_hot_high and 125 C | 0.473 nA, 0.48% of the diode current, against 0.5% |
 | Supply drawn by MSM, from the operating points of the review in doc/design_review.rst, section 9 | 60 to 121 nA |
 
-The settling time misses the 200 us of the startup_time row at ff_hot_low and 125 C, and ss_hot_low_rlow at 125 C follows at 198.4 us. At the fast, hot corner the single sense devices conduct while VA is still near 0.08 V, MS1 lets go early, and the core creeps to its on state through CC (doc/design_review.rst, findings L4 and W2).
+The settling time misses the 200 us of the startup_time row at ff_hot_low and 125 C, and ss_hot_low_rlow at 125 C follows at 187.9 us. At the fast, hot corner the single sense devices conduct while VA is still near 0.08 V, MS1 lets go early, and the core creeps to its on state through CC (doc/design_review.rst, findings L4 and W2).
 
 ## 7 Sizing tool
 
@@ -146,7 +147,7 @@ The help of each command lists the corner names of the default limits file, and 
 
 `predict`, `solve`, `trim` and `loop` compare the corners of the limits file with those that design/devices.json and design/solve_report.txt were made for. A corner added, removed or changed stops the command with exit code 2 and the step to rerun (`characterise` or `solve`, then the steps after it in section 9).
 
-Every value read from design/sizing.toml, design/devices.json, design/trim.json and the limits file is checked for its type, for being finite and for its range before anything is written. The message of a bad value names the file, the key and the allowed range. The ranges of the sizes are listed below, each a size in um on the kit's 0.005 um grid. A count (units, devices in series, segments, plates, steps) must be a whole number of at most 1000.
+Every value read from design/sizing.toml, design/devices.json, design/trim.json and the limits file is checked for its type, for being finite and for its range before anything is written. The message of a bad value names the file, the key and the allowed range. Every size must lie on the kit's 0.005 um grid and within the range listed below. A count (units, devices in series, segments, plates, steps) must be a whole number of at most 1000.
 
 | Sizes | Range | Source |
 |---|---|---|
@@ -177,9 +178,11 @@ The target VREF, the supply limit and preferred supply, the VGS2 floor and the s
 
 | Change | Run from |
 |---|---|
-| kit, MOS corners, temperature grid or a unit geometry of the search | `characterise` |
+| kit, MOS corners, signoff corners, temperature grid or a unit geometry of the search | `characterise` |
 | mirror stack size in design/sizing.toml | `characterise` |
-| target VREF, supply budget, signoff corners or search grid | `solve` |
+| target VREF, supply budget or search grid | `solve` |
 | any size in design/sizing.toml edited by hand | `netlist` |
 | amplifier or compensation sizes | `loop`, then `netlist` |
 | netlists | `trim`, then `offset`, then `loop` and `netlist`, then `ramp`, then `make layout`, then `make test` |
+
+The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 173999a with seven ngspice runs at once on 8 cores, passed in 19 minutes 53 seconds (124 minutes of processor time).
