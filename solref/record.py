@@ -11,7 +11,6 @@ from . import model
 KEYS = ("name", "process", "res", "vdd", "temp")
 LINE = re.compile(r"^corner\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+) V\s+(\S+) C\s*$")
 KIT_LINE = re.compile(r"^kit\s+(\S+)\s*$")
-SECTION_RULE = "-" * 100
 
 CHARACTERISE = "python -m solref characterise"
 SOLVE = "python -m solref solve"
