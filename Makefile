@@ -9,8 +9,8 @@ SHARED       ?= ../shared
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT      := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
 
-CELLS        := solref_pair solref_mirror solref_vref
-LAID_OUT     := solref_pair solref_mirror
+CELLS        := solref_pair solref_mirror solref_rnet solref_trim_r2 solref_trim_r4 solref_vref
+LAID_OUT     := solref_pair solref_mirror solref_rnet solref_trim_r2 solref_trim_r4
 NETLISTS     := $(CELLS:%=netlist/%.spice)
 LAYOUTS      := $(LAID_OUT:%=build/gds/%.gds)
 
@@ -44,7 +44,7 @@ $(NETLISTS) &: design/sizing.toml $(wildcard solref/*.py) $(VENV)/done
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py layout/common.py design/sizing.toml
+build/gds/%.gds: layout/%.py $(wildcard layout/*.py) solref/decoder.py design/sizing.toml
 	mkdir -p build/gds
 	$(KLAYOUT) -r $<
 

@@ -58,11 +58,11 @@ set rule_probe_1 = 4
 set rule_probe_2 = 12
 set rule_probe_r4 = 8
 set rule_drawn = 8
-set rule_centre = 8.34718182
-set rule_width = 0.872042103
-set rule_c0 = 0.204074734
-set rule_c1 = 0.288588452
-set rule_c2 = 0.168757088
+set rule_centre = 8.3573869
+set rule_width = 0.9866349
+set rule_c0 = 0.204873148
+set rule_c1 = 0.287983579
+set rule_c2 = 0.167843926
 set rule_g = "0.845441949 0.879422402 0.916248761 0.956294172 1 1.04789216 1.10060239 1.15889625 1.2237106 1.29620426 1.37782796 1.47042241 1.57635876 1.69874455 1.84173358 2.01100678"
 
 option temp = 27

@@ -587,3 +587,93 @@ The sizing tool was run on a fresh clone as a new user would run it, and every s
      - low
      - solve keeps the loop tool's part of the writer line where the old file names it.
      - make reproduce, which reruns solve on a fresh clone and finds no change.
+
+13 Review of the layout plan
+============================
+
+Before the reference was drawn, the layout plan of the architecture (section 5) was read by a reviewer who had no part in it, with the requirements, the locked specification and the landed schematic. The five findings below were shown by counts from the netlist and the tool's code. Each row gives the failing case, its severity, the fix, and the test or run that covers it here or the issue step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The tool's resistor area counted only the resistance in circuit at the drawn codes, leaving out the R2 trim units that code 8 shorts, the R4 ladder and the dummies. With the planned 1.5 um pitch and 2 um heads the arrays came to about 34,500 um2, so the block would land near 43,500 um2 against the 40,000 um2 stretch row.
+     - high for the area row
+     - design/solve_report.txt gives the area of every drawn segment, the trim units and ladder units and two dummies a row included, at the drawn pitch of 0.68 um with 0.61 um of head at each end: 15,098 um2, against 11,664 um2 for the resistance in circuit. The arrays are drawn at the least pitch that rule Gat.b allows. signoff gives solref_rnet 29,986 um2 with its routing, trunks and ring, and the switch banks 8,251 um2 (README section 10). The area row of solref_vref is reported with its figure once the block is drawn.
+     - tests/test_solve.py (test_drawn_area_counts_every_netlist_segment against netlist/solref_rnet.spice, test_drawn_area_grows_with_the_trim_units, test_resistor_area_by_hand), signoff's solref_rnet.area_um2, and the area row in the assembly of solref_vref (the next issue but one).
+   * - G2
+     - Extraction with "rc" would split the nets into pieces (VFB__1 and so on) that the loop bench does not find, so phase_margin would fail at every corner.
+     - high
+     - solref_vref is to be extracted with parasitics = "c". The three cells drawn here are extracted with signoff's default, which is "c".
+     - The phase_margin row on the extracted netlist of solref_vref, in its assembly issue.
+   * - G3
+     - tests/faults/small_compensation.patch edits netlist/solref_vref.spice only, so once the row is judged on the extraction of the drawn cell, the patched netlist would no longer match the layout and LVS would fail instead of phase_margin.
+     - medium
+     - Not yet fixed, because solref_vref has no layout and the fault still names the schematic item. The patch was made again against the netlist with solref_rnet, and the fault is to move into design/sizing.toml with build = "make netlist layout" in the assembly issue.
+     - tests/test_faults.py (every patch applies without offset or fuzz) and the faults check of signoff run. The move is the assembly issue's step 2.
+   * - G4
+     - R4's ladder units are 4 um long against 40 um elsewhere, so they cannot share the rhigh array's unit, and each R2 trim unit alternated one rhigh and three rppd segments, so a layout with one array of each type would cross between them 60 times.
+     - medium
+     - Each switched R2 section now holds its rhigh segments first and its rppd segments after, in the netlist as in the layout, and the ladder units have a row of their own with its own dummies. LVS merges series segments of one type and accepts the order.
+     - tests/test_hierarchy.py (test_sections_hold_rhigh_before_rppd, and the flattened netlist before and after with the same devices and runs), tests/test_layout_rnet.py (test_ladder_keeps_its_chain_order), and LVS of solref_rnet alone in signoff run (387 devices and 28 ports match).
+   * - G5
+     - Two CC plates of about 70 um over some interleaved segments and not others would shift their sheet resistance in silicon, which no extraction shows.
+     - low
+     - solref_rnet puts no metal over any resistor body. Its Metal3 tracks lie in bands beside the heads, so Metal4 and Metal5 stay free above both matched rows for CC, which is to cover them symmetrically about their centroid or not at all.
+     - The layout of solref_cc (next issue) and the review of the assembled solref_vref.
+
+14 Findings of the network and switch bank layouts
+==================================================
+
+Drawing solref_rnet, solref_trim_r2 and solref_trim_r4 raised the findings below, which the plan did not foresee. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - Moving the resistor segments into solref_rnet left the circuit unchanged but changed every mismatch sample, because ngspice draws each device's mismatch in netlist order. The ref bench on the old and new netlists gave the same codes at all eight corners, VREF within 0.01 mV and the box TC within 0.03 ppm/C, but with the old procedure on the new samples spread_27, spread_cold and spread_hot read 0.00379, 0.00421 and 0.00505, against 0.00324, 0.00384 and 0.00408 on the old ones. spread_hot then missed its limit of 0.005. Extraction of solref_vref will renumber the devices again.
+     - medium
+     - The trim chain of README section 9 was run again on the new netlist, so that the R2 rule and its band were fitted on the tool's seeds as they now fall. The spread rows then read 0.00336, 0.00424 and 0.00409 (signoff run signoff/solref.toml --only spec). A sigma over 40 samples has a standard error of about 11%, so a spread figure within about a fifth of its limit can move across it with the device order alone. README section 9 now counts a change of device order as a netlist change.
+     - signoff sim signoff/solref.toml ref --schematic on commit 7acc513 and on the change, the chain rerun (trim, offset, loop, netlist, ramp) and the spread rows of signoff run. The spread rows are to be judged again on the extracted netlist.
+   * - N2
+     - A layout script run by klayout -r that ends in SystemExit with a message exits with code 0 and prints nothing, so a refused sizing would look like a success with no GDS.
+     - medium
+     - layout/common.py's fail writes the message to stderr and exits with code 2, and every size and count is read through require, which names the file, the table and the key.
+     - tests/test_layout_rnet.py (test_bad_sizing_key_stops_the_script, test_unreadable_sizing_stops_the_script) and tests/test_layout_trim.py (seven bad-key cases), each with exit 2, the key in the message and no GDS written.
+   * - N3
+     - The neighbouring nmosHV PCells' ThickGateOx markers stood closer than rule TGO.e allows, and at the decoder's 1.0 um pitch the PMOS PCells' own pSD shapes broke pSD.b.
+     - low
+     - One ThickGateOx shape covers each switch bank and one pSD shape each PMOS section of the decoder.
+     - DRC of solref_trim_r2 and solref_trim_r4 alone in signoff run.
+   * - N4
+     - Canvas.tie_ring labelled VSS only on the ring's bottom side, where the switch banks must carry their tap pins.
+     - low
+     - tie_ring takes the side and place of its label.
+     - tests/test_layout_trim.py (the pin edges and layers of both banks).
+   * - N5
+     - The extracted network loads the core nodes with its wiring, VB with 140 fF, VA with 66 fF, VREF with 67 fF and VC with 41 fF, and couples neighbouring taps through their parallel trunks (A0 to A1 25 fF). The taps carry DC only, but VA, VB and VREF are nanoamp nodes of the loop.
+     - low
+     - None here. The capacitance of the core nodes is to be judged in the loop rows on the extracted solref_vref.
+     - The extracted netlist of solref_rnet (build/signoff/solref/netlists/solref_rnet.spice) and the phase_margin row of the assembly issue.
+   * - N6
+     - solref_rnet brings its fifteen R4 taps out on trunks at a 0.5 um pitch on its right, while solref_trim_r4 spreads its tap pins at a 9.42 um pitch over 132 um, because each pin sits beside its switch group. The two cells cannot abut, and their joining costs a routing channel.
+     - low
+     - None here. The floor plan of the assembly decides where the banks sit and how the taps are joined.
+     - The assembly issue.
+   * - N7
+     - The decoder of solref_trim_r4 lays its four code lines along each device's channel, so it needs logic_l_um of at least about 2.6 um. The present 10 um is far above it.
+     - low
+     - The script stops with exit 2 and a message for a shorter length.
+     - tests/test_layout_trim.py.

@@ -2,7 +2,9 @@
 # common.py : shared helpers of the solref layout scripts
 # ---------------------------------------------------------------------------
 
+import math
 import os
+import sys
 import tomllib
 
 import klayout.db as db
@@ -15,31 +17,68 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ---------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ":   1,
-    "GatPoly": 5,
-    "Cont":    6,
-    "Metal1":  8,
-    "Metal2":  10,
-    "Via1":    19,
-    "Via2":    29,
-    "Metal3":  30,
-    "NWell":   31,
+    "Activ":       1,
+    "GatPoly":     5,
+    "Cont":        6,
+    "nSD":         7,
+    "Metal1":      8,
+    "Metal2":      10,
+    "pSD":         14,
+    "Via1":        19,
+    "Via2":        29,
+    "Metal3":      30,
+    "NWell":       31,
+    "ThickGateOx": 44,
+    "Via3":        49,
+    "Metal4":      50,
 }
 
 DRAWING = 0
 PIN     = 2
 TEXT    = 25
 
-CUT = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19}
+CUT = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19}
 
 
 # ---------------------------------------------------------------------------
 # Design data
 # ---------------------------------------------------------------------------
 
+SIZING = os.path.join("design", "sizing.toml")
+
+
+def fail(message):
+    # klayout -r exits 0 on SystemExit with a message, so write it and exit 2
+    sys.stderr.write(f"error: {message}\n")
+    sys.stderr.flush()
+    sys.exit(2)
+
+
 def sizing():
-    with open(os.path.join(ROOT, "design", "sizing.toml"), "rb") as handle:
-        return tomllib.load(handle)
+    try:
+        with open(os.path.join(ROOT, SIZING), "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        fail(f"{SIZING} can't be read ({error})")
+
+
+def require(data, table, key, kind=float, least=None):
+    """One value of the sizing, of its kind and at least least, or a message naming the key."""
+    section = data.get(table)
+    if not isinstance(section, dict) or key not in section:
+        fail(f"{SIZING}: [{table}] {key} is missing")
+    value = section[key]
+    if kind is list:
+        if not isinstance(value, list) or not value or any(isinstance(item, bool) or not isinstance(item, int) for item in value):
+            fail(f"{SIZING}: [{table}] {key} must be a list of whole numbers, not {value!r}")
+        if least is not None and min(value) < least:
+            fail(f"{SIZING}: [{table}] {key} must hold numbers of at least {least}, not {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+        fail(f"{SIZING}: [{table}] {key} must be {'a whole number' if kind is int else 'a number'}, not {value!r}")
+    if not math.isfinite(value) or (least is not None and value < least):
+        fail(f"{SIZING}: [{table}] {key} must be at least {least}, not {value!r}")
+    return value
 
 
 def microns(value):
@@ -96,8 +135,8 @@ class Canvas:
             self.variants[key] = cell
         return self.variants[key]
 
-    def tie_ring(self, kind, left, bottom, right, top, width, inset, net):
-        """A ring of tap PCells around the inner box, with Metal1 over it and one pin."""
+    def tie_ring(self, kind, left, bottom, right, top, width, inset, net, label_x=None, label_side="bottom"):
+        """A ring of tap PCells around the inner box, with Metal1 over it and one pin on the given side."""
         outer_left, outer_bottom = left - width, bottom - width
         outer_right, outer_top = right + width, top + width
         span, height, ring = microns(outer_right - outer_left), microns(top - bottom), microns(width)
@@ -111,8 +150,11 @@ class Canvas:
         self.rect("Metal1", outer_left + inset, top + inset, outer_right - inset, outer_top - inset)
         self.rect("Metal1", outer_left + inset, outer_bottom + inset, left - inset, outer_top - inset)
         self.rect("Metal1", right + inset, outer_bottom + inset, outer_right - inset, outer_top - inset)
-        centre = (outer_left + outer_right) / 2
-        self.label("Metal1", centre - 0.5, outer_bottom + inset, centre + 0.5, bottom - inset, net)
+        centre = (outer_left + outer_right) / 2 if label_x is None else label_x
+        if label_side == "top":
+            self.label("Metal1", centre - 0.5, top + inset, centre + 0.5, outer_top - inset, net)
+        else:
+            self.label("Metal1", centre - 0.5, outer_bottom + inset, centre + 0.5, bottom - inset, net)
 
     def place(self, cell, x, y, rotation=0):
         where = db.DCplxTrans(1.0, rotation, False, snap(x), snap(y))

@@ -6,6 +6,8 @@ import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21.primitives.primitives import CAP_CMIM, HV_NMOS, LV_NMOS, LV_PMOS, RHIGH, RPPD
 
+from .decoder import CODE_BITS, at_least, evaluate  # noqa: F401
+
 
 # Kit devices
 # ihp-hdl21 writes a bare number as it stands, so every size carries its prefix.
@@ -93,33 +95,6 @@ def mirror(sizing):
 # switches directly. R4 is a thermometer string of fifteen steps, decoded from
 # the four code bits, so that its steps need not be equal.
 
-CODE_BITS = 4
-
-
-def at_least(value, width=CODE_BITS):
-    """code >= value as a tree of ("and" | "or", left, right) over ("bit", index), True or False."""
-    if value <= 0:
-        return True
-    if value >= 2 ** width:
-        return False
-    half, top = 2 ** (width - 1), ("bit", width - 1)
-    if value == half:
-        return top
-    if value > half:
-        rest = at_least(value - half, width - 1)
-        return top if rest is True else ("and", top, rest)
-    return ("or", top, at_least(value, width - 1))
-
-
-def evaluate(expression, code):
-    if expression in (True, False):
-        return expression
-    if expression[0] == "bit":
-        return bool(code >> expression[1] & 1)
-    left, right = evaluate(expression[1], code), evaluate(expression[2], code)
-    return left and right if expression[0] == "and" else left or right
-
-
 class Logic:
     """Static CMOS complex gates built from and-or trees of the code bits.
 
@@ -195,52 +170,96 @@ def thermometer(module, logic, steps, prefix):
     return gates
 
 
-def trim_r2(sizing):
-    """The switched parts of R2A and R2B, binary segments of 8, 4, 2 and 1 units from the top.
+def section(sizing, bit):
+    """The segments of one switched R2 section, its rhigh segments first and its rppd segments after."""
+    devices = []
+    for kind, count in sizing.r2_unit().items():
+        devices += [resistor(kind, sizing.resistor_w_um, sizing.segment_l_um(kind))] * (count * 2 ** bit)
+    return devices
 
-    TRIM_R2 bit k drives the switches across both strings' 2^k-unit segment,
-    so a set bit takes its units out. The least segment is at ground, where
+
+def r2_taps(side):
+    """Upper nodes of the R2 sections, bit 3 first."""
+    return [f"{side}{bit}" for bit in reversed(range(CODE_BITS))]
+
+
+def r4_taps(sizing):
+    """Upper nodes of the R4 steps, step 1 first."""
+    return [f"S{step}" for step in range(1, len(sizing.r4_steps) + 1)]
+
+
+def trim_r2(sizing):
+    """The switches across the R2 sections, binary segments of 8, 4, 2 and 1 units from the top.
+
+    TRIM_R2 bit k drives the switches across both strings' 2^k-unit section,
+    so a set bit takes its units out. The least section is at ground, where
     its switch has the least source voltage.
     """
     module = h.Module(name="solref_trim_r2")
-    A, B, VSS = (module.add(h.Inout(name=name)) for name in ("A", "B", "VSS"))
+    taps = {side: [module.add(h.Inout(name=name)) for name in r2_taps(side)] for side in ("A", "B")}
+    VSS = module.add(h.Inout(name="VSS"))
     bits = code_ports(module, "T")
-
-    unit = []
-    for kind, count in sizing.r2_unit().items():
-        unit += [resistor(kind, sizing.resistor_w_um, sizing.segment_l_um(kind))] * count
-    for side, top in (("a", A), ("b", B)):
-        upper = top
-        for bit in reversed(range(CODE_BITS)):
-            lower = VSS if bit == 0 else module.add(h.Signal(name=f"{side}_bit{bit}"))
-            chain(module, unit * 2 ** bit, f"r{side}{bit}", upper, lower, VSS)
-            switch(module, sizing, f"ms{side}{bit}", upper, lower, bits[bit], VSS, sizing.r2_switches[bit])
-            upper = lower
+    for side, nodes in taps.items():
+        for index, bit in enumerate(reversed(range(CODE_BITS))):
+            lower = VSS if bit == 0 else nodes[index + 1]
+            switch(module, sizing, f"ms{side.lower()}{bit}", nodes[index], lower, bits[bit], VSS, sizing.r2_switches[bit])
     return module
 
 
 def trim_r4(sizing):
-    """The fixed trim units of R4 and its fifteen thermometer steps, step 15 at ground."""
+    """The switches across the fifteen thermometer steps of R4 and their decoder, step 15 at ground."""
     module = h.Module(name="solref_trim_r4")
-    TOP, VDD, VSS = (module.add(h.Inout(name=name)) for name in ("TOP", "VDD", "VSS"))
+    taps = [module.add(h.Inout(name=name)) for name in r4_taps(sizing)]
+    VDD, VSS = module.add(h.Inout(name="VDD")), module.add(h.Inout(name="VSS"))
     bits = code_ports(module, "T")
     logic = Logic(module, sizing, bits, VDD, VSS)
-    unit = resistor("rhigh", sizing.resistor_w_um, sizing.r4_unit_l_um)
-
-    upper = TOP
-    if sizing.r4_fixed_units:
-        upper = module.add(h.Signal(name="fixed"))
-        chain(module, [unit] * sizing.r4_fixed_units, "rf", TOP, upper, VSS)
 
     # Step k is in circuit from code k up, and its switch is closed below it.
     # With step 1 at the top and step 15 at ground, every closed switch has
     # only closed switches below it, so its source sits at VSS.
     gates = thermometer(module, logic, len(sizing.r4_steps), "")
     for step, gate in enumerate(gates, start=1):
-        lower = VSS if step == len(gates) else module.add(h.Signal(name=f"step{step}"))
-        chain(module, [unit] * sizing.r4_steps[step - 1], f"rs{step}", upper, lower, VSS)
-        switch(module, sizing, f"ms{step}", upper, lower, gate, VSS, sizing.r4_switches[step - 1])
-        upper = lower
+        lower = VSS if step == len(gates) else taps[step]
+        switch(module, sizing, f"ms{step}", taps[step - 1], lower, gate, VSS, sizing.r4_switches[step - 1])
+    return module
+
+
+# ---------------------------------------------------------------------------
+# Resistor network
+# ---------------------------------------------------------------------------
+# Every segment of R1, R2A, R2B and R4, with a port at every node that the
+# core or a switch reaches. LVS merges series segments of one type, so each
+# switched R2 section holds its rhigh segments first and its rppd segments
+# after, and crosses between the two arrays once.
+
+def rnet(sizing):
+    module = h.Module(name="solref_rnet")
+    VA, VB, VC, VREF, VSS = (module.add(h.Inout(name=name)) for name in ("VA", "VB", "VC", "VREF", "VSS"))
+    taps = {side: [module.add(h.Inout(name=name)) for name in r2_taps(side)] for side in ("A", "B")}
+    steps = [module.add(h.Inout(name=name)) for name in r4_taps(sizing)]
+
+    chain(module, segments(sizing, "r1"), "r1", VB, VC, VSS)
+    for side, top in (("A", VA), ("B", VB)):
+        nodes = taps[side]
+        chain(module, segments(sizing, "r2"), f"r2{side.lower()}", top, nodes[0], VSS)
+        for index, bit in enumerate(reversed(range(CODE_BITS))):
+            lower = VSS if bit == 0 else nodes[index + 1]
+            chain(module, section(sizing, bit), f"r{side.lower()}{bit}", nodes[index], lower, VSS)
+
+    # R4's fixed part, then its fixed ladder units down to the first step
+    unit = resistor("rhigh", sizing.resistor_w_um, sizing.r4_unit_l_um)
+    fixed = segments(sizing, "r4")
+    if fixed and sizing.r4_fixed_units:
+        middle = module.add(h.Signal(name="R4_TRIM"))
+        chain(module, fixed, "r4", VREF, middle, VSS)
+        chain(module, [unit] * sizing.r4_fixed_units, "rf", middle, steps[0], VSS)
+    elif fixed:
+        chain(module, fixed, "r4", VREF, steps[0], VSS)
+    else:
+        chain(module, [unit] * sizing.r4_fixed_units, "rf", VREF, steps[0], VSS)
+    for step in range(1, len(steps) + 1):
+        lower = VSS if step == len(steps) else steps[step]
+        chain(module, [unit] * sizing.r4_steps[step - 1], f"rs{step}", steps[step - 1], lower, VSS)
     return module
 
 
@@ -252,21 +271,19 @@ def vref(sizing):
     module = h.Module(name="solref_vref")
     VDD, VSS, VREF, IBIAS = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VREF", "IBIAS"))
     TRIM_R2, TRIM_R4 = code_ports(module, "TRIM_R2"), code_ports(module, "TRIM_R4")
-    R2A_TRIM, R2B_TRIM, R4_TRIM = (module.add(h.Signal(name=name)) for name in ("R2A_TRIM", "R2B_TRIM", "R4_TRIM"))
     VFB, VA, VB, VC, X, SU = (module.add(h.Signal(name=name)) for name in ("VFB", "VA", "VB", "VC", "X", "SU"))
     SENSE, SENSE_N = (module.add(h.Signal(name=name)) for name in ("SENSE", "SENSE_N"))
+    r2 = {name: module.add(h.Signal(name=f"R2{name[0]}_{name[1:]}")) for side in ("A", "B") for name in r2_taps(side)}
+    r4 = {name: module.add(h.Signal(name=f"R4_{name}")) for name in r4_taps(sizing)}
 
     # core
     module.add(mirror(sizing)(VDD=VDD, VFB=VFB, D1=VA, D2=VB, D3=VREF, D4=IBIAS), name="mirror")
     module.add(pair(sizing)(D1=VA, D2=VC, VSS=VSS), name="pair")
-    chain(module, segments(sizing, "r1"), "r1", VB, VC, VSS)
-    chain(module, segments(sizing, "r2"), "r2a", VA, R2A_TRIM, VSS)
-    chain(module, segments(sizing, "r2"), "r2b", VB, R2B_TRIM, VSS)
-    chain(module, segments(sizing, "r4"), "r4", VREF, R4_TRIM, VSS)
+    module.add(rnet(sizing)(VA=VA, VB=VB, VC=VC, VREF=VREF, VSS=VSS, **r2, **r4), name="rnet")
     trims = {f"T_{bit}": TRIM_R2[bit] for bit in range(CODE_BITS)}
-    module.add(trim_r2(sizing)(A=R2A_TRIM, B=R2B_TRIM, VSS=VSS, **trims), name="trim_r2")
+    module.add(trim_r2(sizing)(VSS=VSS, **r2, **trims), name="trim_r2")
     trims = {f"T_{bit}": TRIM_R4[bit] for bit in range(CODE_BITS)}
-    module.add(trim_r4(sizing)(TOP=R4_TRIM, VDD=VDD, VSS=VSS, **trims), name="trim_r4")
+    module.add(trim_r4(sizing)(VDD=VDD, VSS=VSS, **r4, **trims), name="trim_r4")
 
     # amplifier
     # VB drives the diode side (MN3, MP5) and VA the output side (MN4, MP6).
@@ -311,4 +328,5 @@ def vref(sizing):
     return module
 
 
-GENERATORS = {"solref_pair": pair, "solref_mirror": mirror, "solref_vref": vref}
+GENERATORS = {"solref_pair": pair, "solref_mirror": mirror, "solref_rnet": rnet, "solref_trim_r2": trim_r2,
+              "solref_trim_r4": trim_r4, "solref_vref": vref}

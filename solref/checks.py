@@ -44,8 +44,8 @@ def size_faults(circuits):
 
 def check_sizes(path):
     circuits = spice.read(path)
-    if not any(device.model.lower() in MOS for circuit in circuits.values() for device in circuit.instances):
-        raise CheckError(f"{path}: no MOS device to check")
+    if not any(device.model.lower() in MOS + HV + RESISTORS for circuit in circuits.values() for device in circuit.instances):
+        raise CheckError(f"{path}: no MOS or resistor device to check")
     faults = size_faults(circuits)
     if faults:
         raise CheckError(f"{path}: " + "; ".join(faults))

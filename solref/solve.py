@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 from . import characterise, model
+from .sizing import CODES
 
 GENERATOR = "python -m solref solve"
 
@@ -98,9 +99,11 @@ CROSSING_SCALES = {
     "rppd_up":  {"rhigh": 0.823, "rppd": 1.070},
 }
 
-# resistor area: segment length plus both heads, at the array pitch
-RESISTOR_PITCH_UM = 1.5
-RESISTOR_HEAD_UM  = 2.0
+# resistor area: segment length plus both heads, at the least same-type pitch
+# of the layout (Gat.b between bodies), with two dummies a row
+RESISTOR_SPACE_UM = 0.18
+RESISTOR_HEAD_UM  = 0.61
+DUMMIES_A_ROW     = 2
 
 
 class SolveError(model.ModelError):
@@ -418,7 +421,8 @@ class Search:
 
 
 def resistor_area(resistors, sizing, candidate):
-    """R1, both R2 and R4 drawn in segments of each type's length, at the array pitch."""
+    """R1, both R2 and R4 in circuit, drawn in segments of each type's length, at the array pitch."""
+    pitch = sizing.resistor_w_um + RESISTOR_SPACE_UM
     length = 0.0
     for kind in model.RESISTOR_TYPES:
         segment_l = sizing.segment_l_um(kind)
@@ -428,7 +432,25 @@ def resistor_area(resistors, sizing, candidate):
                  "r4": candidate.r4_share if kind == "rppd" else 1 - candidate.r4_share}
         total = candidate.r1 * share["r1"] + 2 * candidate.r2 * share["r2"] + candidate.r4 * share["r4"]
         length += total / ohms * (segment_l + 2 * RESISTOR_HEAD_UM)
-    return length * RESISTOR_PITCH_UM
+    return length * pitch
+
+
+def drawn_segments(sizing):
+    """Every drawn segment by row (rppd, rhigh, R4 ladder) as (count, length), the trim units shorted at the drawn code included."""
+    units = CODES - 1
+    counts = {}
+    for kind in model.RESISTOR_TYPES:
+        counts[kind] = (sizing.segments("r1")[kind] + 2 * (sizing.segments("r2")[kind] + units * sizing.r2_unit()[kind])
+                        + sizing.segments("r4")[kind])
+    return {"rppd": (counts["rppd"], sizing.rppd_l_um), "rhigh": (counts["rhigh"], sizing.rhigh_l_um),
+            "ladder": (sizing.r4_fixed_units + sum(sizing.r4_steps), sizing.r4_unit_l_um)}
+
+
+def drawn_area(sizing):
+    """The area of every drawn segment and the dummies, at the array pitch, routing and rings left out."""
+    pitch = sizing.resistor_w_um + RESISTOR_SPACE_UM
+    return sum((count + DUMMIES_A_ROW) * pitch * (length + 2 * RESISTOR_HEAD_UM)
+               for count, length in drawn_segments(sizing).values() if count)
 
 
 def rejection(candidate, thermal_hot):
@@ -782,7 +804,9 @@ def report_text(search, candidates, chosen, solved, labels, reports, crossing_re
         f" {max(crossing_levels) / min(crossing_levels):.3f}",
         f"supply             {chosen.supply * 1e9:.0f} nA worst, VREF held at the target",
         f"pair offset        {chosen.pair_offset * 1e3:.2f} mV sigma (Pelgrom, tt, 27 C)",
-        f"resistor area      {chosen.area_um2:.0f} um2",
+        f"resistor area      {drawn_area(solved):.0f} um2 for every drawn segment with two dummies a row, at a"
+        f" {solved.resistor_w_um + RESISTOR_SPACE_UM:g} um pitch, routing and rings left out ({chosen.area_um2:.0f} um2"
+        f" for the resistance in circuit)",
         f"amplifier inputs   {solved.input_parallel} {'leg' if solved.input_parallel == 1 else 'legs'} of {solved.input_series} devices, {input_offset(search.mismatch, solved) * 1e3:.2f} mV"
         f" offset sigma from MN3 and MN4",
     ]
@@ -811,5 +835,6 @@ def report_text(search, candidates, chosen, solved, labels, reports, crossing_re
     lines.append("")
     lines.append("A rejected candidate names each budget it breaks: supply over the limit, mirror headroom under"
                  f" {HEADROOM_MARGIN_V * 1e3:.0f} mV, VGS2 at 125 C under 3·VT, or a VREF span that the R4 ladder can't hold.")
-    lines.append("TC in ppm/C, span as a ratio, supply in nA, VGS2 at 125 C and headroom in mV, Vos (pair offset sigma) in mV, area in um2.")
+    lines.append("TC in ppm/C, span as a ratio, supply in nA, VGS2 at 125 C and headroom in mV, Vos (pair offset sigma) in mV, area in um2"
+                 " of the resistance in circuit.")
     return "\n".join(lines) + "\n"

@@ -10,9 +10,9 @@ import hdl21 as h
 import pytest
 from ihp_hdl21.primitives.primitives import LV_NMOS
 
-from solref import checks, netlist, sizing, spice
+from solref import cells, checks, netlist, sizing, spice
 
-CELLS = ["solref_pair", "solref_mirror", "solref_vref"]
+CELLS = list(cells.GENERATORS)
 OUTSIDE = ["nmos_w_below", "nmos_w_above", "nmos_l_below", "nmos_l_above",
            "pmos_w_above", "pmos_l_below", "rhigh_w_below", "rppd_w_below", "bare_number", "no_width"]
 

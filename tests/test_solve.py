@@ -2,6 +2,7 @@
 # test_solve.py : design point search, budgets and the solve command
 # ---------------------------------------------------------------------------
 
+import collections
 import contextlib
 import dataclasses
 import io
@@ -637,14 +638,30 @@ def test_write_all_writes_every_file_or_none(tmp_path, missing):
 # ---------------------------------------------------------------------------
 
 def test_resistor_area_by_hand(resistors, design):
-    """Each type's squares of resistance, drawn in segments with 2 um heads at both ends, at a 1.5 um pitch."""
+    """Each type's squares of resistance, drawn in segments with 0.61 um heads at both ends, at a 0.68 um pitch."""
     found = candidate(r1=2.0e6, r2=4.0e6, r4=3.0e6, r2_share=0.5, r4_share=0.0)
     rhigh = resistors["rhigh"].segment("typ", 27, 0.5, 40.0)
     rppd = resistors["rppd"].segment("typ", 27, 0.5, 80.0)
     rhigh_ohms = 2 * 4.0e6 * 0.5 + 3.0e6
     rppd_ohms = 2.0e6 + 2 * 4.0e6 * 0.5
-    hand = (rhigh_ohms / rhigh * 44.0 + rppd_ohms / rppd * 84.0) * 1.5
+    hand = (rhigh_ohms / rhigh * 41.22 + rppd_ohms / rppd * 81.22) * 0.68
     assert solve.resistor_area(resistors, design, found) == pytest.approx(hand, rel=1e-9)
+
+
+def test_drawn_area_counts_every_netlist_segment(root):
+    """The drawn figure against the segments of netlist/solref_rnet.spice, with two dummies a row."""
+    text = (root / "netlist" / "solref_rnet.spice").read_text()
+    counts = collections.Counter(re.findall(r"\n\+ (?:rhigh|rppd)\n\+ w=0\.5u l=([\d.]+)u", text))
+    assert counts == {"80": 230, "40": 68, "4": 89}
+    hand = sum((count + 2) * 0.68 * (float(length) + 1.22) for length, count in counts.items())
+    assert solve.drawn_area(sizing.load(root / "design" / "sizing.toml")) == pytest.approx(hand, rel=1e-9)
+
+
+def test_drawn_area_grows_with_the_trim_units(root):
+    design = sizing.load(root / "design" / "sizing.toml")
+    more = dataclasses.replace(design, r2_unit_rppd=design.r2_unit_rppd + 1)
+    # one more rppd segment in each of 15 units of R2A and R2B
+    assert solve.drawn_area(more) - solve.drawn_area(design) == pytest.approx(30 * 0.68 * 81.22, rel=1e-9)
 
 
 def reference_deck(title, netlist, lines, r2_code, r4_code):

@@ -486,11 +486,9 @@ def test_vref_of_the_zero_current_state_is_refused():
         trim.measured("tt", {**printed(), "probe": [0.45, 0.05]})
 
 
-# Listed miss: the rule's R2 code leaves a fitted die over the tc row. The
-# tool estimates tt_seed_1008 at about 158 ppm/C at the rule's code 7, against
-# about 23 ppm/C at its best code, 10. Its position on the codes, 7.27, lies
-# outside the band that the other seeds set.
-@pytest.mark.xfail(strict=True, reason="listed miss: the R2 rule leaves tt_seed_1008 over 100 ppm/C")
+# This was a listed miss while the rule gave tt_seed_1008 code 7 at about
+# 158 ppm/C. Its samples changed with the device order of the netlist, and
+# it now takes code 8 at 95.7 ppm/C, against 26.1 ppm/C at its best code, 10.
 def test_rule_keeps_every_die_within_the_tc_row(root):
     table = trim.load(root / "design" / "trim.json")
     worst = max(table["rows"], key=lambda row: row["tc_ppm"])

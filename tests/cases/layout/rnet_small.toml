@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# rnet_small.toml : small resistor network for the layout tests
+# ---------------------------------------------------------------------------
+# Hand-written. R1 and R4 hold both resistor types, unlike the design, and
+# every count is small.
+
+[unit_nmos]
+w_um            = 0.7
+l_um            = 10.0
+series          = 4
+m1_units        = 1
+
+[mirror_pmos]
+w_um            = 8.0
+l_um            = 10.0
+series          = 2
+
+[amplifier]
+input_parallel  = 1
+input_series    = 4
+load_w_um       = 7.0
+load_series     = 3
+
+[resistor]
+w_um            = 0.5
+rhigh_l_um      = 10.0
+rppd_l_um       = 20.0
+r1_rhigh        = 2
+r1_rppd         = 5
+r2_rhigh        = 3
+r2_rppd         = 4
+r4_rhigh        = 3
+r4_rppd         = 1
+
+[startup]
+pullup_w_um     = 0.15
+pullup_l_um     = 10.0
+pullup_series   = 16
+pulldown_units  = 2
+tracking_w_um   = 4.0
+tracking_series = 2
+buffer_w_um     = 0.15
+buffer_l_um     = 2.0
+switch_w_um     = 0.15
+switch_l_um     = 10.0
+switch_series   = 8
+delay_w_um      = 5.0
+delay_l_um      = 5.0
+
+[compensation]
+w_um            = 69.5
+l_um            = 69.5
+plates          = 2
+
+[trim]
+r2_unit_rhigh   = 1
+r2_unit_rppd    = 1
+r2_code         = 8
+r4_unit_l_um    = 4.0
+r4_fixed_units  = 2
+r4_steps        = [2, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 2, 2]
+r4_code         = 8
+switch_w_um     = 10.0
+switch_l_um     = 0.5
+r2_switches     = [3, 3, 2, 4]
+r4_switches     = [9, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9]
+logic_w_um      = 0.15
+logic_l_um      = 10.0

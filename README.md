@@ -47,7 +47,7 @@ The kit's corners move rhigh and rppd together, but its statistical library vari
 
 ## 4 Trim network
 
-R2A and R2B each end in a binary string of 8, 4, 2 and 1 trim units (one rhigh and three rppd segments a unit), at their ground ends. Bit k of TRIM_R2 closes the switches across both strings' 2^k-unit segment, so a set bit takes its units out and R2 falls as the code rises. R4 ends in fifteen steps of rhigh units, decoded from TRIM_R4 into a thermometer. The code is the number of steps in circuit, so VREF rises with the R4 code. Measured at tt over all sixteen codes, a step moves VREF by 1.04 to 1.11% in the middle seven and by 2.66 to 2.92% at the four at each end (doc/design_review.rst, finding V6). Every switch is a thick-oxide NMOS with its gate at VDD or VSS, and every closed R4 switch has its source at VSS. The nominal codes are 8 and 8.
+R2A and R2B each end in a binary string of 8, 4, 2 and 1 trim units (one rhigh and three rppd segments a unit), at their ground ends. A section of 2^k units holds its 2^k rhigh segments first and its rppd segments after, so that it crosses once between the two resistor arrays of the layout (section 10). Bit k of TRIM_R2 closes the switches across both strings' 2^k-unit section, so a set bit takes its units out and R2 falls as the code rises. R4 ends in fifteen steps of rhigh units, decoded from TRIM_R4 into a thermometer. The code is the number of steps in circuit, so VREF rises with the R4 code. Measured at tt over all sixteen codes, a step moves VREF by 1.04 to 1.11% in the middle seven and by 2.66 to 2.92% at the four at each end (doc/design_review.rst, finding V6). Every switch is a thick-oxide NMOS with its gate at VDD or VSS, and every closed R4 switch has its source at VSS. The nominal codes are 8 and 8. Every resistor segment of R1, R2A, R2B and R4 lies in the subcircuit solref_rnet, with a port at every node that the core or a switch reaches, and solref_trim_r2 and solref_trim_r4 hold only the switches and the R4 decoder.
 
 The trim tool's report (design/trim_report.txt, section 3) gives each switch's on-resistance at ss, -40 C and a 0.95 V gate against 1% of its segment, and its leakage at ff and 125 C against 1% of the branch current. Every switch meets both, the nearest being R2 bit 3's leakage of 0.73 nA against 1.89 nA.
 
@@ -55,23 +55,23 @@ The TRIM inputs are static CMOS levels. The R4 decoder is built of thin-oxide ga
 
 ## 5 Trim procedure
 
-At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the bias tap current. From these the rule of design/trim.json gives the code whose R2 share is nearest a fitted target. At the pins an amplifier offset looks like a process shift, so a target whose position on the codes lies within the band that the offset alone spreads it over gives the drawn code 8. R4 is then searched for the code whose VREF is closest to 0.500 V. Where that search ends on code 15 and the nearest code lies above 8, or on code 0 and the nearest lies below, the nearest code is set and R4 searched again. `python -m solref trim` fits the target on the eight signoff corners, the two resistor-type crossings and 40 mismatch samples of its own seeds, fits the band on its own seeds alone (their mean position and 2.5 sigma of it), and judges both on the 40 seeds of the signoff samples. It writes the procedure into benches/ref.sp, startup.sp and step.sp, whose runs carry it out through alter before they measure. The table below gives the tool's figures from its last run (design/trim_report.txt). The tool estimates each die's R4 code and VREF from its probe sweeps, while the ref bench measures them. design/trim_compare.txt compares the two sets of codes, which agree on 43 of 48 dies.
+At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the bias tap current. From these the rule of design/trim.json gives the code whose R2 share is nearest a fitted target. At the pins an amplifier offset looks like a process shift, so a target whose position on the codes lies within the band that the offset alone spreads it over gives the drawn code 8. R4 is then searched for the code whose VREF is closest to 0.500 V. Where that search ends on code 15 and the nearest code lies above 8, or on code 0 and the nearest lies below, the nearest code is set and R4 searched again. `python -m solref trim` fits the target on the eight signoff corners, the two resistor-type crossings and 40 mismatch samples of its own seeds, fits the band on its own seeds alone (their mean position and 2.5 sigma of it), and judges both on the 40 seeds of the signoff samples. It writes the procedure into benches/ref.sp, startup.sp and step.sp, whose runs carry it out through alter before they measure. The table below gives the tool's figures from its last run (design/trim_report.txt). The tool estimates each die's R4 code and VREF from its probe sweeps, while the ref bench measures them. design/trim_compare.txt compares the two sets of codes, which agree on 41 of 48 dies.
 
 | Quantity | Value |
 |---|---|
-| Band of positions that give the drawn R2 code | 8.35 ± 0.87 codes |
+| Band of positions that give the drawn R2 code | 8.36 ± 0.99 codes |
 | Judged samples, worst box TC at the rule's R2 code | 64.9 ppm/C |
-| Judged samples at their best R2 code | 23 of 40 |
-| Judged samples, VREF sigma/mean at 27 C after the R4 search, the tool's estimate from its probe sweeps | 0.00351 |
-| Untrimmed sigma of ln VREF over the typical samples | 0.0183 |
+| Judged samples at their best R2 code | 24 of 40 |
+| Judged samples, VREF sigma/mean at 27 C after the R4 search, the tool's estimate from its probe sweeps | 0.00300 |
+| Untrimmed sigma of ln VREF over the typical samples | 0.0168 |
 | Covered crossing, rhigh up and rppd down | 1.09 sigma of the 3 needed |
 | Covered crossing, rppd up and rhigh down | 0.97 sigma of the 3 needed |
 
-The ref bench over the signoff samples, which runs the same procedure, gives sigma/mean of 0.00324 at 27 C, 0.00384 at -40 C and 0.00408 at 125 C (`signoff sim signoff/solref.toml ref --schematic`). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
+The ref bench over the signoff samples, which runs the same procedure, gives sigma/mean of 0.00336 at 27 C, 0.00424 at -40 C and 0.00409 at 125 C (`signoff run signoff/solref.toml --only spec`). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
 
-`python -m solref trim-benchmark` runs the tool's procedure on the tt die and an ngspice sweep of all 256 code pairs there, each with VREF at 27 C and the box TC. Both give R2 code 8 and R4 code 8, and the sweep takes 29.6 times the ngspice seconds of the tool's runs, 820.7 s against 27.7 s (design/trim_benchmark.txt).
+`python -m solref trim-benchmark` runs the tool's procedure on the tt die and an ngspice sweep of all 256 code pairs there, each with VREF at 27 C and the box TC. Both give R2 code 8 and R4 code 8, and the sweep takes 29.6 times the ngspice seconds of the tool's runs, 820.7 s against 27.7 s (design/trim_benchmark.txt). The benchmark was run on the netlist before the resistor segments moved into solref_rnet, and it was not run again, because the tt die has no mismatch and the ref bench gives the same codes there on both netlists (section 10).
 
-The ladder checks of the tool fail, and the tool exits with an error. ss_cold_low needs R4 code 1 and ff_hot_low and ff_hot_high code 15 even without mismatch, so the spare code at each end is missing. The tool's seed 1008, whose position of 7.27 lies outside the band, takes R4 code 13 across the 2.74% steps above code 11. The step and residual budget of finding E2 comes to 0.82% at -40 C and 0.84% at 125 C against 0.4%, because it takes that step for every sample. The outputs were written with `--write-failing`, which lists the faults in them.
+The ladder checks of the tool fail, and the tool exits with an error. ss_cold_low needs R4 code 1 and ff_hot_low and ff_hot_high code 15 even without mismatch, so the spare code at each end is missing. The tool's seed 1008 takes R4 code 12 across the 2.74% step from code 11, and every signoff corner's ladder fails the same step check. The step and residual budget of finding E2 comes to 0.82% at -40 C and 0.84% at 125 C against 0.4%, because it takes that step for every sample. The outputs were written with `--write-failing`, which lists the faults in them.
 
 The offset referred to the amplifier input is 1.55 mV sigma against the procedure's budget of 0.5 mV (design/offset_report.txt, from `python -m solref offset`). The table below gives each part's share, referred to the amplifier input.
 
@@ -91,11 +91,11 @@ The amplifier drives the mirror gates (VFB), and CC from VFB to VDD sets the loo
 |---|---|
 | CC | 14.5 pF, two cap_cmim plates of 69.5 x 69.5 um (9660 um2) |
 | Worst unity-gain frequency, from the loop tool | 0.1497 f_X at ss_cold_low, -40 C |
-| Least phase margin | 59.1 deg at ss_cold_low |
+| Least phase margin | 59.2 deg at ss_cold_low |
 | Unity-gain frequency | 7.2 to 10.8 kHz |
 | Loop gain at low frequency | 34 to 47 dB |
 
-The loop tool takes the smallest plate on its 0.5 um grid that meets 0.15 f_X and confirms that the next smaller one fails, so a rerun from any starting CC ends on the same plates. Its own least margin, 59.1 deg at ss_cold_low and -40 C, agrees with the loop bench. The CC of 15.1 pF (two plates of 71 x 71 um) that stood before had been sized on the netlist before the start-up gained MSM and its eight-device MS1. On the present netlist the tool needs 14.5 pF, and with 15.1 pF the loop bench gave 60.1 deg.
+The loop tool takes the smallest plate on its 0.5 um grid that meets 0.15 f_X and confirms that the next smaller one fails, so a rerun from any starting CC ends on the same plates. Its own least margin, 59.2 deg at ss_cold_low and -40 C, agrees with the loop bench. The CC of 15.1 pF (two plates of 71 x 71 um) that stood before had been sized on the netlist before the start-up gained MSM and its eight-device MS1. On the present netlist the tool needs 14.5 pF, and with 15.1 pF the loop bench gave 60.1 deg.
 
 With the 2.41 pF of the first sizes the loop had -2.6 deg at ss_cold_low and 0.6 deg at ff_cold_high_rhigh. At tt and -40 C the on state then rang by about 1 mV without decay after a 10 mV supply step, and a 10 us supply ramp from 0 V ended in a relaxation oscillation of VREF between 0.14 and 1.05 V, which the start-up restarted in every cycle (doc/design_review.rst, finding L1).
 
@@ -106,12 +106,12 @@ The start-up senses VA through two single devices of the diode unit (MSN) agains
 | Quantity | Value |
 |---|---|
 | Runs started, every corner at -40, 27 and 125 C | 24 of 24 |
-| Settling time after a 10 us ramp | 50.0 to 268.5 us, worst at ff_hot_low and 125 C |
+| Settling time after a 10 us ramp | 50.0 to 268.6 us, worst at ff_hot_low and 125 C |
 | Slow-ramp cases started, 10 dies at 3 temperatures and 5 offsets | 147 of 150, none hung or held |
 | MS1 leakage at ff_hot_high and 125 C | 0.473 nA, 0.48% of the diode current, against 0.5% |
 | Supply drawn by MSM, from the operating points of the review in doc/design_review.rst, section 9 | 60 to 121 nA |
 
-The settling time misses the 200 us of the startup_time row at ff_hot_low and 125 C, and ss_hot_low_rlow at 125 C follows at 187.9 us. At the fast, hot corner the single sense devices conduct while VA is still near 0.08 V, MS1 lets go early, and the core creeps to its on state through CC (doc/design_review.rst, findings L4 and W2).
+The settling time misses the 200 us of the startup_time row at ff_hot_low and 125 C, and ss_hot_low_rlow at 125 C follows at 188.0 us. At the fast, hot corner the single sense devices conduct while VA is still near 0.08 V, MS1 lets go early, and the core creeps to its on state through CC (doc/design_review.rst, findings L4 and W2).
 
 ## 7 Sizing tool
 
@@ -170,7 +170,8 @@ These test cases fail and stay in, marked as expected to fail, so that CI passes
 | Test | Miss |
 |---|---|
 | tests/test_trim.py, test_rule_reproduces_a_target_share_it_was_fitted_on | on synthetic dies the linear target share of the R2 rule lands more than one code from some fitted dies' best codes |
-| tests/test_trim.py, test_rule_keeps_every_die_within_the_tc_row | the R2 rule gives the tool's seed 1008 code 7, which the tool estimates at 157.7 ppm/C, where code 10 gives 23.2 ppm/C (doc/design_review.rst, finding V1) |
+
+The miss of the tool's seed 1008 over the tc row (doc/design_review.rst, finding V1) no longer stands in design/trim.json, because the seed's samples changed with the netlist's device order (finding N1), so its test now passes and gates CI.
 
 ## 9 Retargeting
 
@@ -185,4 +186,31 @@ The target VREF, the supply limit and preferred supply, the VGS2 floor and the s
 | amplifier or compensation sizes | `loop`, then `netlist` |
 | netlists | `trim`, then `offset`, then `loop` and `netlist`, then `ramp`, then `make layout`, then `make test` |
 
-The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 173999a with seven ngspice runs at once on 8 cores, passed in 19 minutes 53 seconds (124 minutes of processor time).
+A change of the netlist's device order is a netlist change too, although the circuit stays the same, because ngspice draws each device's mismatch in netlist order, so the samples of trim, offset and ramp and of the spec rows change with it (doc/design_review.rst, finding N1). The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 173999a with seven ngspice runs at once on 8 cores, passed in 19 minutes 53 seconds (124 minutes of processor time).
+
+## 10 Layout
+
+Each cell of the netlist has a KLayout script in layout/ that draws it with the kit's SG13_dev PCells, taking every size and count from design/sizing.toml, and `make layout` writes the GDS files into build/gds/. signoff judges every cell of its [library] alone in DRC, LVS and extraction. The table below gives the drawn cells and their areas from signoff's figures (`signoff run signoff/solref.toml --only drc,lvs,pex`, figures CELL.area_um2). solref_vref itself is not drawn yet.
+
+| Cell | Contents | Size | Area |
+|---|---|---|---|
+| solref_pair | M1 and M2 in a 3 x 3 array of units with a dummy ring | 217.9 x 15.2 um | 3312 um2 |
+| solref_mirror | MP1 to MP4 interdigitated in one row | 95.5 x 18.2 um | 1734 um2 |
+| solref_rnet | every resistor segment, in an rppd row, an rhigh row and a ladder row | 182.0 x 164.8 um | 29986 um2 |
+| solref_trim_r2 | the eight R2 switch groups | 39.6 x 17.8 um | 702 um2 |
+| solref_trim_r4 | the fifteen R4 switch groups and the thermometer decoder | 148.4 x 50.9 um | 7549 um2 |
+
+solref_rnet stands its segments upright at a pitch of 0.68 um, the least that rule Gat.b allows between the 0.5 um bodies (their Metal1 heads alone would allow 0.64 um). The rppd row holds R1, R2A and R2B (230 segments of 80 um), the rhigh row holds the rhigh parts of R2A and R2B and the fixed part of R4 (68 segments of 40 um), and the ladder row holds R4's fixed ladder units and its fifteen steps in chain order (89 units of 4 um). Every row has a dummy segment at each end on VSS, and a substrate-tie ring on VSS surrounds the cell. The second half of each matched row mirrors the first, so every run of segments (R1, the fixed part and each switched section of R2A and R2B, and the fixed part of R4) has its centroid at the row's centre. A run of odd count places its odd segment beside the centre, across from that of its partner (R2A against R2B). The table below gives each resistor's centroid against its row's centre, from the slot orders that layout/solref_rnet.py prints.
+
+| Row | R1 | R2A | R2B | R4 | R2A and R2B in circuit at R2 code 8 |
+|---|---|---|---|---|---|
+| rppd | 0 | -0.015 um | +0.015 um | | -0.021 and +0.021 um |
+| rhigh | | -0.062 um | +0.062 um | 0 | -0.097 and +0.097 um |
+
+Each run of segments is a serpentine joined on Metal1 where two of its segments stand side by side and otherwise through Metal2 stubs and Metal3 tracks in a band beside the heads. No metal lies over a resistor body, so Metal4 and Metal5 stay free for CC above the arrays. A track that leaves its row ends on a Metal2 trunk to the right of the rows. The port trunks pass over the tie ring to their pins on the top edge, in the order VA, VB, VC, VREF, A3 to A0, B3 to B0 and S1 to S15. The switch banks carry their tap pins on their bottom edges in the same order (A3 to B0 on solref_trim_r2, S1 to S15 on solref_trim_r4), so that they can be placed above the network.
+
+The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks, where no N+ area lies more than about 4 um from a tie. The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts is the guard.
+
+The resistor area of design/solve_report.txt counts every drawn segment, the trim units that the drawn code shorts and two dummies a row, at the same pitch with 0.61 um of head at each end: 15,098 um2. signoff's 29,986 um2 for solref_rnet also holds the routing bands, the trunks and the ring, and about 110 by 30 um left free above the ladder row. The switch banks add 8,251 um2, which the area estimate of the architecture did not count (doc/design_review.rst, finding G1).
+
+The netlist before and after the resistor segments moved into solref_rnet flattens to the same devices and nets (tests/test_hierarchy.py). The ref bench on the schematic, run on both netlists with the same procedure (`signoff sim signoff/solref.toml ref --schematic` on commit 7acc513 and on the change), gives the same R2 and R4 codes at all eight corners, VREF within 0.01 mV and the box TC within 0.03 ppm/C. Its 40 mismatch samples differ, because ngspice draws each device's mismatch in netlist order, and the trim chain of section 9 was therefore run again on the new netlist (doc/design_review.rst, finding N1).
