@@ -677,3 +677,55 @@ Drawing solref_rnet, solref_trim_r2 and solref_trim_r4 raised the findings below
      - low
      - The script stops with exit 2 and a message for a shorter length.
      - tests/test_layout_trim.py.
+
+15 Review of the network and switch bank layouts
+================================================
+
+The netlist hierarchy, the three layout scripts and the drawn-area figure were given to a reviewer who had no part in them, with the layout issue's requirements and the change only. Each finding was shown with runs of the scripts on copies of the project holding other sizings, and with signoff run on those copies. The rows below give each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N8
+     - rhigh_l_um of 5 to 8 um, or r4_unit_l_um of 40 um, both accepted by the sizing tool, stopped solref_rnet.py because the ladder row's top band reached the rhigh row's top heads.
+     - medium
+     - The rhigh row's top band starts above the ladder row's own band where the ladder stands taller, and the ring grows with it.
+     - tests/test_layout_rnet.py (test_rhigh_row_shorter_than_the_ladder_band_is_drawn).
+   * - N9
+     - solref_trim_r4.py ended in a traceback for switch_l_um of 0.45 um with one switch a step, because half the gate length put a column edge between the 10 nm grid points.
+     - medium
+     - The bank's columns are rounded up onto the 10 nm grid.
+     - tests/test_layout_trim.py (test_single_switches_of_an_odd_gate_length_are_drawn).
+   * - N10
+     - The first sizes of python -m solref first-sizes, with logic_l_um of 0.5 um, can't be drawn, because the decoder lays its four code lines along each channel and needs at least about 2.6 um.
+     - medium
+     - None. The decoder's L of 10 um is set by its leakage in the idd row (finding O5), so no shorter gate is a candidate. The script stops with exit 2 and names the key.
+     - tests/test_layout_trim.py (the logic_l_um case of test_a_bad_key_stops_the_script_before_any_gds).
+   * - N11
+     - A length or width on the tool's 5 nm grid but off the PCells' 10 nm grid (rhigh_l_um of 40.005 um), a size of 1e308 um and a count of 100,000,000 segments ended in a traceback or ran without end, and sizes that the tool refuses (a 0.5 um ladder unit, a 100 um switch, 16 R4 steps) were drawn.
+     - medium
+     - Every layout script first reads design/sizing.toml through the sizing tool's own reader, which holds the types, the kit's ranges and the count limit of 1000, and every length is then held to the 10 nm grid. A refused value stops the script with exit 2 and a message naming the key.
+     - tests/test_layout_rnet.py (test_sizing_outside_the_tool_ranges_stops_the_script, four cases) and the bad-key tests of each layout script.
+   * - N12
+     - A network with no rhigh segment, or no rppd segment, stops solref_rnet.py with "no rhigh segment in the network".
+     - low
+     - None. Both types are needed by the tc row (README section 3), and the script stops with exit 2 and a message.
+     - A run of the review.
+   * - N13
+     - interleave placed the odd segment of R2A left of that of R2B in every run, so R2A as a whole sat 0.091 slots left of the centre in the rhigh row and 0.022 slots in the rppd row.
+     - low
+     - The side alternates from one odd pair to the next. R2A's centroid now lies 0.031 um left of the centre in the rhigh row and 0.008 um in the rppd row (README section 10).
+     - tests/test_layout_rnet.py (test_odd_runs_alternate_their_sides).
+   * - N14
+     - README section 10 said that no N+ area of the switch banks lies more than about 4 um from a tie. A measurement of the GDS found 8.06 um in solref_trim_r2, 7.15 um in the switches of solref_trim_r4 and 12.79 um in its decoder's NMOS row, each within the 20 um of LU.b.
+     - low
+     - The README gives the measured distances. The project's own LU.b measurement is still to be written (signoff/pending, rules:lu_b).
+     - A run of the review.
+
+The review also found sound the circuit's equivalence before and after the hierarchy for 15 sizings, DRC, LVS and extraction of solref_rnet for 20 sizings and of the switch banks over switch widths of 0.35 to 10 um and lengths of 0.45 to 10 um, the absence of metal over any resistor body, the drawn-area figure against the drawn slots, and a full `make netlist layout` on a copy with a new ladder and trim unit.

@@ -2,9 +2,11 @@
 # banks.py : thick-oxide switch banks of the trim cells
 # ---------------------------------------------------------------------------
 
+import math
+
 import klayout.db as db
 
-from common import SIZING, fail, microns, require
+from common import SIZING, fail, microns, require, size  # noqa: F401
 
 
 # ---------------------------------------------------------------------------
@@ -38,15 +40,6 @@ COUNT_MOST   = 1000
 # ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
-
-def size(data, table, key, least):
-    value = require(data, table, key, float, least)
-    try:
-        microns(value)
-    except ValueError:
-        fail(f"{SIZING}: [{table}] {key} must lie on the 10 nm grid, not {value!r}")
-    return value
-
 
 def counts(data, table, key, length=None):
     values = require(data, table, key, list, 1)
@@ -122,7 +115,8 @@ class Bank:
         x = GROUP_GAP
         for index, (drain, source, fingers) in enumerate(steps):
             active = canvas.extent(cells[fingers], "Activ")
-            span = max(active.width(), widths[index] if widths else 0)
+            # Columns on the 10 nm grid, since half a gate length can fall between its points
+            span = math.ceil(max(active.width(), widths[index] if widths else 0) * 100 - 1e-6) / 100
             self.groups.append(Group(drain, source, fingers, x, x + span))
             x += span + GROUP_GAP
         self.right = x - GROUP_GAP

@@ -55,11 +55,26 @@ def fail(message):
 
 
 def sizing():
+    """The raw tables of design/sizing.toml, once the sizing tool's own reader has checked every value."""
+    path = os.path.join(ROOT, SIZING)
     try:
-        with open(os.path.join(ROOT, SIZING), "rb") as handle:
-            return tomllib.load(handle)
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         fail(f"{SIZING} can't be read ({error})")
+
+    # The tool holds the types, the kit's ranges and the count limits
+    if ROOT not in sys.path:
+        sys.path.insert(0, ROOT)
+    try:
+        from solref import sizing as tool
+    except ImportError as error:
+        fail(f"the sizing tool can't be imported from {ROOT} ({error})")
+    try:
+        tool.load(path)
+    except tool.SizingError as error:
+        fail(str(error))
+    return data
 
 
 def require(data, table, key, kind=float, least=None):
@@ -81,9 +96,21 @@ def require(data, table, key, kind=float, least=None):
     return value
 
 
+def size(data, table, key, least):
+    """A length of the sizing, on the 10 nm grid of the kit's PCells."""
+    value = require(data, table, key, float, least)
+    try:
+        microns(value)
+    except ValueError:
+        fail(f"{SIZING}: [{table}] {key} must lie on the 10 nm grid, not {value!r}")
+    return value
+
+
 def microns(value):
     # IHP's PCells draw a broken device, without any message, for a size off
     # the 10 nm grid, so refuse such a size here.
+    if not math.isfinite(value * 100):
+        raise ValueError(f"{value} um is not a finite size")
     steps = round(value * 100)
     if abs(steps - value * 100) > 1e-6:
         raise ValueError(f"{value} um is not on the 10 nm grid")

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from common import Canvas, fail, microns, require, sizing
+from common import Canvas, fail, microns, require, size, sizing
 
 
 # ---------------------------------------------------------------------------
@@ -65,10 +65,10 @@ def read(data):
     resistor = {key: require(data, "resistor", key, int, 0) for key in
                 ("r1_rhigh", "r1_rppd", "r2_rhigh", "r2_rppd", "r4_rhigh", "r4_rppd")}
     trim = {key: require(data, "trim", key, int, 0) for key in ("r2_unit_rhigh", "r2_unit_rppd", "r4_fixed_units")}
-    sizes = {"w": require(data, "resistor", "w_um", float, 0.5),
-             "rhigh": require(data, "resistor", "rhigh_l_um", float, 0.5),
-             "rppd": require(data, "resistor", "rppd_l_um", float, 0.5),
-             "ladder": require(data, "trim", "r4_unit_l_um", float, 0.5)}
+    sizes = {"w": size(data, "resistor", "w_um", 0.5),
+             "rhigh": size(data, "resistor", "rhigh_l_um", 0.5),
+             "rppd": size(data, "resistor", "rppd_l_um", 0.5),
+             "ladder": size(data, "trim", "r4_unit_l_um", 0.5)}
     steps = require(data, "trim", "r4_steps", list, 1)
     return resistor, trim, sizes, steps
 
@@ -140,8 +140,10 @@ def interleave(runs):
         if partner is None or partner.count % 2 == 0:
             centre.append(run.name)
         elif run.name < partner.name:
-            left.append(run.name)
-            right.insert(0, partner.name)
+            # Alternate the sides from pair to pair, so that the odd segments' shifts cancel over R2A and R2B
+            near, far = (run.name, partner.name) if len(left) % 2 == 0 else (partner.name, run.name)
+            left.append(near)
+            right.insert(0, far)
     half = sum(first.values())
     order, placed = [], {name: 0 for name in first}
     for position in range(half):
@@ -315,9 +317,11 @@ def build():
     channel = rows["rppd"].y + rppd_box.top + BAND_GAP + (tracks[("rppd", "top")] + tracks[("upper", "bottom")]) * TRACK_PITCH
     upper_y = channel + BAND_GAP - min(upper_box.bottom, outline["ladder"].bottom)
     rows["rhigh"].y = rows["ladder"].y = upper_y
-    ladder_top = upper_y + outline["ladder"].top + BAND_GAP + tracks[("ladder", "top")] * TRACK_PITCH
-    if ladder_top + BAND_GAP > upper_y + upper_box.top:
-        fail("the ladder row's top band reaches the rhigh row's top heads")
+    # The rhigh row's top band passes over the ladder row, so it starts above the ladder's own band
+    ladder_top = upper_y + outline["ladder"].top
+    if tracks[("ladder", "top")]:
+        ladder_top += BAND_GAP + tracks[("ladder", "top")] * TRACK_PITCH
+    rhigh_band = max(upper_y + upper_box.top, ladder_top)
 
     def track_y(key, track):
         row, side = key
@@ -327,6 +331,8 @@ def build():
             return rows["rppd"].y + rppd_box.top + BAND_GAP + (track + 0.5) * TRACK_PITCH
         if key == ("upper", "bottom"):
             return upper_y + min(upper_box.bottom, outline["ladder"].bottom) - BAND_GAP - (track + 0.5) * TRACK_PITCH
+        if key == ("rhigh", "top"):
+            return rhigh_band + BAND_GAP + (track + 0.5) * TRACK_PITCH
         return rows[row].y + outline[row].top + BAND_GAP + (track + 0.5) * TRACK_PITCH
 
     def head_y(row, side):
@@ -363,7 +369,7 @@ def build():
     inner_left = min(row.x for row in rows.values()) + min(box.left for box in outline.values()) - RING_MARGIN
     inner_right = trunk_x["VSS"] + RING_MARGIN
     inner_bottom = min(track_ys + [rows["rppd"].y + rppd_box.bottom]) - HALF - RING_MARGIN
-    inner_top = max(track_ys + [upper_y + upper_box.top]) + HALF + RING_MARGIN
+    inner_top = max(track_ys + [upper_y + upper_box.top, upper_y + outline["ladder"].top]) + HALF + RING_MARGIN
     canvas.tie_ring("ptap1", inner_left, inner_bottom, inner_right, inner_top, RING_WIDTH, RING_INSET, "VSS")
     outer_top = inner_top + RING_WIDTH
 

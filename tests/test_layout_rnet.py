@@ -39,7 +39,9 @@ def draw(root, tmp_path, sizing_text):
     """The layout script run on a copy of the project holding the given sizing."""
     copy = tmp_path / "project"
     (copy / "design").mkdir(parents=True)
-    shutil.copytree(root / "layout", copy / "layout")
+    ignore = shutil.ignore_patterns("__pycache__")
+    shutil.copytree(root / "layout", copy / "layout", ignore=ignore)
+    shutil.copytree(root / "solref", copy / "solref", ignore=ignore)
     (copy / "design" / "sizing.toml").write_text(sizing_text)
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     result = subprocess.run(["klayout", "-zz", "-r", str(copy / "layout" / "solref_rnet.py")], capture_output=True, text=True,
@@ -207,6 +209,47 @@ def test_bad_sizing_key_stops_the_script(root, cases, tmp_path, old, new, key):
     assert result.returncode == 2
     assert key in result.stderr and "design/sizing.toml" in result.stderr
     assert not gds.exists()
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("rhigh_l_um      = 10.0\n", "rhigh_l_um      = 10.005\n", "rhigh_l_um"),
+    ("rhigh_l_um      = 10.0\n", "rhigh_l_um      = 1e308\n", "rhigh_l_um"),
+    ("r1_rppd         = 5\n", "r1_rppd         = 100000000\n", "r1_rppd"),
+    ("r4_unit_l_um    = 4.0\n", "r4_unit_l_um    = 0.5\n", "r4_unit_l_um"),
+])
+def test_sizing_outside_the_tool_ranges_stops_the_script(root, cases, tmp_path, old, new, key):
+    """The tool's own reader judges the sizing first, so the script draws nothing that the netlist would refuse."""
+    text = (cases / SMALL).read_text()
+    assert old in text
+    result, gds = draw(root, tmp_path, text.replace(old, new))
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert key in result.stderr and "design/sizing.toml" in result.stderr
+    assert not gds.exists()
+
+
+def test_rhigh_row_shorter_than_the_ladder_band_is_drawn(root, cases, tmp_path):
+    """The rhigh row's top band moves up over the ladder row's band."""
+    text = (cases / SMALL).read_text().replace("rhigh_l_um      = 10.0\n", "rhigh_l_um      = 5.0\n")
+    result, gds = draw(root, tmp_path, text)
+    assert result.returncode == 0, result.stdout + result.stderr
+    drawn = collections.Counter((segment["kind"], segment["l"]) for segment in segments(gds, tmp_path))
+    assert drawn[("rhigh", 5.0)] == 41 + 2
+
+
+def test_odd_runs_alternate_their_sides(root, tmp_path):
+    """R2A's and R2B's odd segments take turns left of the centre, so neither resistor leans one way."""
+    result, _ = draw(root, tmp_path, (root / "design" / "sizing.toml").read_text())
+    assert result.returncode == 0, result.stderr
+    for row in ("rppd", "rhigh"):
+        order = rows(result.stdout)[row]
+        inner = order[1:-1]
+        centre = (len(inner) - 1) / 2
+        offsets = {}
+        for resistor in ("R2A", "R2B"):
+            places = [position for position, name in enumerate(inner) if name.startswith(resistor + "_")]
+            offsets[resistor] = sum(places) / len(places) - centre
+        assert offsets["R2A"] == pytest.approx(-offsets["R2B"], abs=1e-9)
+        assert abs(offsets["R2A"]) < 0.1
 
 
 def test_unreadable_sizing_stops_the_script(root, tmp_path):

@@ -48,13 +48,11 @@ print("DRAWN " + json.dumps({"gates": gates, "labels": labels, "box": [box.left,
 
 
 def project(root, tmp_path, sizing_text):
-    """A copy of the layout scripts and the decoder, holding the given sizing."""
+    """A copy of the layout scripts and the sizing tool, holding the given sizing."""
     copy = tmp_path / "project"
     (copy / "design").mkdir(parents=True)
-    (copy / "solref").mkdir()
     shutil.copytree(root / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("__init__.py", "decoder.py"):
-        shutil.copy(root / "solref" / name, copy / "solref" / name)
+    shutil.copytree(root / "solref", copy / "solref", ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "design" / "sizing.toml").write_text(sizing_text)
     return copy
 
@@ -231,16 +229,20 @@ def test_r4_other_pins_lie_on_the_top_edge(r4):
 # Bad sizings
 # ---------------------------------------------------------------------------
 
-def without(text, key):
-    changed = re.sub(rf"(?m)^{key}\s*=.*\n", "", text)
+def in_trim(text, change):
+    """change applied to the [trim] table alone, since [startup] has keys of the same names."""
+    start = text.index("\n[trim]\n")
+    changed = text[:start] + change(text[start:])
     assert changed != text
     return changed
+
+
+def without(text, key):
+    return in_trim(text, lambda table: re.sub(rf"(?m)^{key}\s*=.*\n", "", table, count=1))
 
 
 def replaced(text, key, value):
-    changed = re.sub(rf"(?m)^({key}\s*=).*$", rf"\g<1> {value}", text)
-    assert changed != text
-    return changed
+    return in_trim(text, lambda table: re.sub(rf"(?m)^({key}\s*=).*$", rf"\g<1> {value}", table, count=1))
 
 
 BAD = [
@@ -260,5 +262,15 @@ def test_a_bad_key_stops_the_script_before_any_gds(root, cases, tmp_path, cell, 
     copy = project(root, tmp_path, change((cases / SMALL).read_text()))
     result, gds = draw(copy, cell)
     assert result.returncode == 2, result.stdout + result.stderr
-    assert f"[trim] {key}" in result.stderr
+    assert "[trim]" in result.stderr and key in result.stderr
     assert not gds.exists()
+
+
+def test_single_switches_of_an_odd_gate_length_are_drawn(root, cases, tmp_path):
+    """Half of a 0.45 um gate falls between the 10 nm grid points, and the columns are rounded onto the grid."""
+    text = replaced(replaced((cases / SMALL).read_text(), "switch_l_um", "0.45"), "r4_switches", "[" + ", ".join(["1"] * 15) + "]")
+    copy = project(root, tmp_path, text)
+    result, gds = draw(copy, "solref_trim_r4")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert gds.exists()
+

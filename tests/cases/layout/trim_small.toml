@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # trim_small.toml : small trim banks for the layout tests
 # ---------------------------------------------------------------------------
-# Hand-written. Five R4 steps instead of fifteen, few switches of uneven
-# counts in each group, and switch and logic sizes unlike the design's.
+# Hand-written. Few switches of uneven counts in each group, short R4
+# steps, and switch and logic sizes unlike the design's.
 
 [unit_nmos]
 w_um            = 0.7
@@ -58,11 +58,11 @@ r2_unit_rppd    = 3
 r2_code         = 8
 r4_unit_l_um    = 4.0
 r4_fixed_units  = 6
-r4_steps        = [3, 3, 2, 2, 3]
+r4_steps        = [3, 3, 2, 2, 3, 1, 1, 1, 1, 1, 1, 2, 2, 3, 3]
 r4_code         = 2
 switch_w_um     = 4.0
 switch_l_um     = 0.6
 r2_switches     = [2, 1, 1, 3]
-r4_switches     = [2, 1, 3, 1, 2]
+r4_switches     = [2, 1, 3, 1, 2, 1, 1, 1, 1, 1, 1, 2, 2, 1, 2]
 logic_w_um      = 0.3
 logic_l_um      = 5.0

@@ -190,7 +190,7 @@ A change of the netlist's device order is a netlist change too, although the cir
 
 ## 10 Layout
 
-Each cell of the netlist has a KLayout script in layout/ that draws it with the kit's SG13_dev PCells, taking every size and count from design/sizing.toml, and `make layout` writes the GDS files into build/gds/. signoff judges every cell of its [library] alone in DRC, LVS and extraction. The table below gives the drawn cells and their areas from signoff's figures (`signoff run signoff/solref.toml --only drc,lvs,pex`, figures CELL.area_um2). solref_vref itself is not drawn yet.
+Each cell of the netlist has a KLayout script in layout/ that draws it with the kit's SG13_dev PCells, taking every size and count from design/sizing.toml, and `make layout` writes the GDS files into build/gds/. A script first reads design/sizing.toml through the sizing tool's own reader, so that it stops with exit code 2 and the same message on every value that the netlist command would refuse, and it draws nothing then. signoff judges every cell of its [library] alone in DRC, LVS and extraction. The table below gives the drawn cells and their areas from signoff's figures (`signoff run signoff/solref.toml --only drc,lvs,pex`, figures CELL.area_um2). solref_vref itself is not drawn yet.
 
 | Cell | Contents | Size | Area |
 |---|---|---|---|
@@ -200,16 +200,16 @@ Each cell of the netlist has a KLayout script in layout/ that draws it with the 
 | solref_trim_r2 | the eight R2 switch groups | 39.6 x 17.8 um | 702 um2 |
 | solref_trim_r4 | the fifteen R4 switch groups and the thermometer decoder | 148.4 x 50.9 um | 7549 um2 |
 
-solref_rnet stands its segments upright at a pitch of 0.68 um, the least that rule Gat.b allows between the 0.5 um bodies (their Metal1 heads alone would allow 0.64 um). The rppd row holds R1, R2A and R2B (230 segments of 80 um), the rhigh row holds the rhigh parts of R2A and R2B and the fixed part of R4 (68 segments of 40 um), and the ladder row holds R4's fixed ladder units and its fifteen steps in chain order (89 units of 4 um). Every row has a dummy segment at each end on VSS, and a substrate-tie ring on VSS surrounds the cell. The second half of each matched row mirrors the first, so every run of segments (R1, the fixed part and each switched section of R2A and R2B, and the fixed part of R4) has its centroid at the row's centre. A run of odd count places its odd segment beside the centre, across from that of its partner (R2A against R2B). The table below gives each resistor's centroid against its row's centre, from the slot orders that layout/solref_rnet.py prints.
+solref_rnet stands its segments upright at a pitch of 0.68 um, the least that rule Gat.b allows between the 0.5 um bodies (their Metal1 heads alone would allow 0.64 um). The rppd row holds R1, R2A and R2B (230 segments of 80 um), the rhigh row holds the rhigh parts of R2A and R2B and the fixed part of R4 (68 segments of 40 um), and the ladder row holds R4's fixed ladder units and its fifteen steps in chain order (89 units of 4 um). Every row has a dummy segment at each end on VSS, and a substrate-tie ring on VSS surrounds the cell. The second half of each matched row mirrors the first, so every run of segments (R1, the fixed part and each switched section of R2A and R2B, and the fixed part of R4) has its centroid at the row's centre. A run of odd count places its odd segment beside the centre, across from that of its partner (R2A against R2B), and the side of R2A's odd segments alternates from run to run, so that their shifts cancel. The table below gives each resistor's centroid against its row's centre, from the slot orders that layout/solref_rnet.py prints.
 
 | Row | R1 | R2A | R2B | R4 | R2A and R2B in circuit at R2 code 8 |
 |---|---|---|---|---|---|
-| rppd | 0 | -0.015 um | +0.015 um | | -0.021 and +0.021 um |
-| rhigh | | -0.062 um | +0.062 um | 0 | -0.097 and +0.097 um |
+| rppd | 0 | -0.008 um | +0.008 um | | -0.010 and +0.010 um |
+| rhigh | | -0.031 um | +0.031 um | 0 | -0.049 and +0.049 um |
 
 Each run of segments is a serpentine joined on Metal1 where two of its segments stand side by side and otherwise through Metal2 stubs and Metal3 tracks in a band beside the heads. No metal lies over a resistor body, so Metal4 and Metal5 stay free for CC above the arrays. A track that leaves its row ends on a Metal2 trunk to the right of the rows. The port trunks pass over the tie ring to their pins on the top edge, in the order VA, VB, VC, VREF, A3 to A0, B3 to B0 and S1 to S15. The switch banks carry their tap pins on their bottom edges in the same order (A3 to B0 on solref_trim_r2, S1 to S15 on solref_trim_r4), so that they can be placed above the network.
 
-The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks, where no N+ area lies more than about 4 um from a tie. The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts is the guard.
+The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks. There the farthest N+ point lies 8.1 um from a substrate tie in the switches of solref_trim_r2, 7.2 um in those of solref_trim_r4 and 12.8 um in its decoder's NMOS row (a measurement of the GDS made for the review in doc/design_review.rst, section 15). The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts is the guard.
 
 The resistor area of design/solve_report.txt counts every drawn segment, the trim units that the drawn code shorts and two dummies a row, at the same pitch with 0.61 um of head at each end: 15,098 um2. signoff's 29,986 um2 for solref_rnet also holds the routing bands, the trunks and the ring, and about 110 by 30 um left free above the ladder row. The switch banks add 8,251 um2, which the area estimate of the architecture did not count (doc/design_review.rst, finding G1).
 
