@@ -9,8 +9,8 @@ SHARED       ?= ../shared
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT      := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
 
-CELLS        := solref_pair solref_mirror solref_rnet solref_trim_r2 solref_trim_r4 solref_vref
-LAID_OUT     := solref_pair solref_mirror solref_rnet solref_trim_r2 solref_trim_r4
+CELLS        := solref_pair solref_mirror solref_rnet solref_trim_r2 solref_trim_r4 solref_amp solref_start solref_cc solref_vref
+LAID_OUT     := solref_pair solref_mirror solref_rnet solref_trim_r2 solref_trim_r4 solref_amp solref_start solref_cc
 NETLISTS     := $(CELLS:%=netlist/%.spice)
 LAYOUTS      := $(LAID_OUT:%=build/gds/%.gds)
 

@@ -729,3 +729,109 @@ The netlist hierarchy, the three layout scripts and the drawn-area figure were g
      - A run of the review.
 
 The review also found sound the circuit's equivalence before and after the hierarchy for 15 sizings, DRC, LVS and extraction of solref_rnet for 20 sizings and of the switch banks over switch widths of 0.35 to 10 um and lengths of 0.45 to 10 um, the absence of metal over any resistor body, the drawn-area figure against the drawn slots, and a full `make netlist layout` on a copy with a new ladder and trim unit.
+
+16 Findings of the amplifier, start-up, CC and pair layouts
+===========================================================
+
+Drawing solref_amp, solref_start and solref_cc, and folding solref_pair, raised the findings below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - solref_pair stood 217.9 by 15.2 um, 14.3 times longer than wide, because each unit's four L 10 um devices lay end to end. The long side spread the common centroid over a long gradient and made the cell awkward to place.
+     - medium
+     - Each unit's devices are folded into two rows of two devices, joined at alternate ends on Metal1, with a Metal1 spine joining the gate buses to the drain. The script takes the fold nearest a square that keeps the array's centre within 19 um of its tie ring (finding Q1). The array is 114.1 by 24.2 um (4.7 times longer than wide) and 2,762 um2 against 3,312 um2. The common centroid cancels linear gradients in x and y as before. An even quadratic gradient k r² leaves 0.75 k (px² + py²) between M1 and M2 with pitches px and py, which falls from 1380 k (42.8 and 2.4 um) to 378 k um² (22.1 and 4.2 um), 3.6 times less.
+     - tests/test_layout_pair.py (the fold of the design and of a small sizing, M1 centred amid M2, every device in R0) and DRC, LVS and extraction of solref_pair alone in signoff run.
+   * - P2
+     - An order of MN3 and MN4 alternating as ABAB left their centroids a device pitch apart (1.9 um for the inputs, 8.2 um for the loads), so a linear gradient would add to the amplifier's offset, the largest share of the reference's mismatch (README section 5).
+     - medium
+     - The pairs stand as AB BA AB BA. The four input pairs share their centroid, and the three load pairs stand a third of a pitch apart. A row of one pair would stand a whole pitch apart (finding Q6).
+     - tests/test_layout_amp.py (test_amp_input_devices_share_their_centroid, test_amp_load_devices_share_their_centroid, traced through the drawn nets).
+   * - P3
+     - solref_cc lays one Metal5 sheet on VDD under both plates, so VFB cannot leave beneath them.
+     - low
+     - VFB leaves on TopMetal1 at the row's right end, and the assembly brings it down beside the row on a Metal5 landing of its own.
+     - The assembly of solref_vref.
+   * - P4
+     - The extracted amplifier loads X with 44.7 fF to VDD and 4.8 fF to VFB, and VA and VB with about 8 fF each to VSS. X's capacitance lowers f_X and so the phase margin.
+     - low
+     - None here. The loop rows are to be judged on the extracted solref_vref.
+     - The extracted netlist of solref_amp and the phase_margin row of the assembly issue.
+   * - P5
+     - In solref_start, MSC (W 5 um) is taller than the gap between the NMOS and PMOS rows and MSM (W 4 um) leaves about 50 by 4.5 um of n-well empty, about 15% of the cell. MSB stands next to the tie ring while MS1's inner nodes lie under the SU bus, so their wiring differs (0.10 against 0.03 fF to VSS), although their devices and diffusions are equal.
+     - low
+     - None. The leakage that MSB balances comes from the equal junctions. The area is small beside the resistor network's.
+     - The extracted netlist of solref_start, and the MS1 study of python -m solref ramp on the extracted solref_vref.
+   * - P6
+     - The cells refuse sizes outside what their geometry can draw: solref_amp a gate length under 2 um, solref_start one under 0.3 um, and the pair a width that does not fit its fold pitch.
+     - low
+     - Each stops with exit 2 and names the key.
+     - The bad-key tests of tests/test_layout_amp.py, tests/test_layout_start.py and tests/test_layout_pair.py.
+   * - P7
+     - Moving the amplifier, CC and start-up into subcircuits could have changed every mismatch sample again (finding N1).
+     - medium
+     - solref_vref places the new subcircuits in the order of the devices they took, so the flattened netlist holds the same devices in the same order. A trim run of one mismatch sample gave identical figures on the netlists before and after, and the trim chain run again on the new netlist gave the same design files.
+     - tests/test_hierarchy.py (the same devices and nets as the flat netlist before solref_rnet) and the chain rerun of README section 9.
+
+17 Review of the amplifier, start-up, CC and pair layouts
+=========================================================
+
+The layouts of section 16 and the tools' handling of the new subcircuits were given to a reviewer who had no part in them, with the layout issue's requirements and the change only. Each finding was shown with runs of the scripts and of signoff on copies of the project holding other sizings, or with ngspice runs of the loop tool's decks. The rows below give each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - With m1_units of 2 the folded solref_pair failed LU.b at 12 places, because four rows of one device made the array about 62 um tall with ties in its ring only. The design's own fold of four rows left its centre about 20 um from the ring, at the rule's edge.
+     - high
+     - The script takes the fold nearest a square among those that keep the array's centre within 19 um of the ring, and stops with exit 2 where none does. The design's pair is folded into two rows of two devices.
+     - tests/test_layout_pair.py (test_taller_pair_keeps_its_centre_within_reach_of_the_ring, test_design_pair_is_folded_to_at_most_half_its_old_aspect), and DRC and LVS of signoff passing on a copy with m1_units of 2.
+   * - Q2
+     - solref_start drew an inverter of buffer_w_um 5 um with SU split from the second PMOS drain (LVS) and with pSD.b and M2.c1 errors.
+     - high
+     - The script refuses an inverter wider than 1 um, the widest drawn and checked, with exit 2.
+     - tests/test_layout_start.py (the buffer_w_um case of test_a_bad_key_stops_the_script_before_any_gds).
+   * - Q3
+     - solref_start failed V1.a for switch_series of 1 (two Via1 cuts 0.12 um apart on the n-well tie row) and for pullup_series 7, pulldown_units 3, tracking_series 3 and switch_series 5 together, although each of those passes alone.
+     - medium
+     - Not fixed. The script's own collision check covers Metal2 and Metal3 only. The design's counts pass, and signoff's DRC finds such a case.
+     - Listed as a miss in README section 8.
+   * - Q4
+     - solref_amp failed M2.b and M4.b for unit or load widths of 0.15 to 0.3 um, which it accepted, because a drain stub and a source riser 0.3 um wide stood W/2 apart.
+     - medium
+     - The script refuses widths under 0.5 um, the least that keeps Mn.b between them and that was drawn clean in DRC and LVS.
+     - tests/test_layout_amp.py (the load_w_um and w_um cases of test_a_bad_key_stops_the_script_before_any_gds).
+   * - Q5
+     - solref_pair refused unit widths of 1.0 um and more, which it drew before, because it checked the fold pitch before choosing the fold.
+     - medium
+     - The fold pitch grows with the unit's height, and only the row pitch limits the width.
+     - A run of the script at w_um 1.5 um, with DRC and LVS of signoff passing.
+   * - Q6
+     - The amplifier's docstring, README section 10 and row P2 said that an odd row leaves its branches at most a third of a pitch apart, which is false for a single pair.
+     - low
+     - The texts give the single pair's whole pitch.
+     - A reading of the texts.
+   * - Q7
+     - The loop tool's inlining renamed any element of the amplifier's subcircuit as an X instance and prefixed node 0, so an extracted amplifier with its wiring capacitors failed in ngspice, and it dropped an instance's m= and parameters and ran into name clashes without a word.
+     - medium
+     - Resistors, capacitors and inductors keep their letter, node 0 stays ground, any other element, an instance or subcircuit with parameters, and a new name that already stands in solref_vref stop the tool with a message.
+     - tests/test_loop.py (test_inlined_capacitor_keeps_its_letter_and_ground, test_instance_parameters_are_refused, test_subcircuit_parameters_are_refused, test_element_that_cannot_be_inlined_is_refused, test_name_met_in_the_top_is_refused).
+   * - Q8
+     - Sizings that the tool accepts and that the scripts can't draw or draw with DRC errors: a unit length of 0.5 um (solref_amp and solref_start stop, solref_pair fails M1.b and M2.b), pair widths of 0.15 and 0.25 um (a traceback from the tie ring's off-grid length), CC sides on the tool's 5 nm grid but off the PCells' 10 nm grid, and plates of 1.14 um or 2 um wide (MIM.f, TM1.a). The unchanged solref_mirror also fails DRC at a mirror length of 0.5 um.
+     - low
+     - Not fixed. The tool's reader and the scripts' limits still differ at the edges of the kit's ranges. The design's sizes lie far from them.
+     - Listed as a miss in README section 8.
+

@@ -31,6 +31,10 @@ LAYERS = {
     "ThickGateOx": 44,
     "Via3":        49,
     "Metal4":      50,
+    "MIM":         36,
+    "Via4":        66,
+    "Metal5":      67,
+    "TopMetal1":   126,
 }
 
 DRAWING = 0

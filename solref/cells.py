@@ -264,29 +264,13 @@ def rnet(sizing):
 
 
 # ---------------------------------------------------------------------------
-# Whole reference
+# Amplifier
 # ---------------------------------------------------------------------------
+# VB drives the diode side (MN3, MP5) and VA the output side (MN4, MP6).
 
-def vref(sizing):
-    module = h.Module(name="solref_vref")
-    VDD, VSS, VREF, IBIAS = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VREF", "IBIAS"))
-    TRIM_R2, TRIM_R4 = code_ports(module, "TRIM_R2"), code_ports(module, "TRIM_R4")
-    VFB, VA, VB, VC, X, SU = (module.add(h.Signal(name=name)) for name in ("VFB", "VA", "VB", "VC", "X", "SU"))
-    SENSE, SENSE_N = (module.add(h.Signal(name=name)) for name in ("SENSE", "SENSE_N"))
-    r2 = {name: module.add(h.Signal(name=f"R2{name[0]}_{name[1:]}")) for side in ("A", "B") for name in r2_taps(side)}
-    r4 = {name: module.add(h.Signal(name=f"R4_{name}")) for name in r4_taps(sizing)}
-
-    # core
-    module.add(mirror(sizing)(VDD=VDD, VFB=VFB, D1=VA, D2=VB, D3=VREF, D4=IBIAS), name="mirror")
-    module.add(pair(sizing)(D1=VA, D2=VC, VSS=VSS), name="pair")
-    module.add(rnet(sizing)(VA=VA, VB=VB, VC=VC, VREF=VREF, VSS=VSS, **r2, **r4), name="rnet")
-    trims = {f"T_{bit}": TRIM_R2[bit] for bit in range(CODE_BITS)}
-    module.add(trim_r2(sizing)(VSS=VSS, **r2, **trims), name="trim_r2")
-    trims = {f"T_{bit}": TRIM_R4[bit] for bit in range(CODE_BITS)}
-    module.add(trim_r4(sizing)(VDD=VDD, VSS=VSS, **r4, **trims), name="trim_r4")
-
-    # amplifier
-    # VB drives the diode side (MN3, MP5) and VA the output side (MN4, MP6).
+def amp(sizing):
+    module = h.Module(name="solref_amp")
+    VDD, VSS, VA, VB, X, VFB = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VA", "VB", "X", "VFB"))
     unit = nmos(sizing.unit_w_um, sizing.unit_l_um)
     for leg in range(sizing.input_parallel):
         stack(module, unit, f"mn3_{leg}", X, VB, VSS, VSS, sizing.input_series)
@@ -294,21 +278,42 @@ def vref(sizing):
     load = pmos(sizing.load_w_um, sizing.mirror_l_um)
     stack(module, load, "mp5", X, X, VDD, VDD, sizing.load_series)
     stack(module, load, "mp6", VFB, X, VDD, VDD, sizing.load_series)
+    return module
+
+
+# ---------------------------------------------------------------------------
+# Compensation
+# ---------------------------------------------------------------------------
+
+def cc(sizing):
+    """CC in equal plates, the top plate on VFB and the bottom plate on VDD."""
+    module = h.Module(name="solref_cc")
+    VFB, VDD = module.add(h.Inout(name="VFB")), module.add(h.Inout(name="VDD"))
     for plate in range(sizing.cc_plates):
         module.add(cmim(sizing.cc_w_um, sizing.cc_l_um)(p=VFB, n=VDD), name=f"cc_{plate}")
+    return module
 
-    # start-up
-    # The sensing stage sees VA through single devices of the diode unit's W
-    # and L, so that it tracks M1 and lets go only once the amplifier's inputs
-    # carry current. They are single devices, not stacks, because their gate
-    # tunnelling adds to VA's current at the hot end and a stack would need
-    # four times the gate for the same pull-down. The pull-up is a long stack
-    # held on, and no gate sits on VREF to leak into it. Two inverters then
-    # drive MS1 to the rail, because a gate left a few millivolts above VSS
-    # leaks more than MSB and offsets the amplifier.
-    # A second pull-up, MSM, is a mirror branch on VFB, so the release point
-    # follows the core's own current over process and temperature. The stack
-    # held on only decides the zero-current state.
+
+# ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+# The sensing stage sees VA through single devices of the diode unit's W
+# and L, so that it tracks M1 and lets go only once the amplifier's inputs
+# carry current. They are single devices, not stacks, because their gate
+# tunnelling adds to VA's current at the hot end and a stack would need
+# four times the gate for the same pull-down. The pull-up is a long stack
+# held on, and no gate sits on VREF to leak into it. Two inverters then
+# drive MS1 to the rail, because a gate left a few millivolts above VSS
+# leaks more than MSB and offsets the amplifier.
+# A second pull-up, MSM, is a mirror branch on VFB, so the release point
+# follows the core's own current over process and temperature. The stack
+# held on only decides the zero-current state.
+
+def start(sizing):
+    module = h.Module(name="solref_start")
+    VDD, VSS, VA, VFB, X = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VA", "VFB", "X"))
+    SENSE, SENSE_N, SU = (module.add(h.Signal(name=name)) for name in ("SENSE", "SENSE_N", "SU"))
+    unit = nmos(sizing.unit_w_um, sizing.unit_l_um)
     stack(module, pmos(sizing.pullup_w_um, sizing.pullup_l_um), "msp", SENSE, VSS, VDD, VDD, sizing.pullup_series)
     stack(module, pmos(sizing.tracking_w_um, sizing.mirror_l_um), "msm", SENSE, VFB, VDD, VDD, sizing.tracking_series)
     for index in range(sizing.pulldown_units):
@@ -328,5 +333,33 @@ def vref(sizing):
     return module
 
 
+# ---------------------------------------------------------------------------
+# Whole reference
+# ---------------------------------------------------------------------------
+# The subcircuits stand in the order of the flat netlist that came before
+# them, because ngspice draws each device's mismatch in netlist order and a
+# new order would give new samples.
+
+def vref(sizing):
+    module = h.Module(name="solref_vref")
+    VDD, VSS, VREF, IBIAS = (module.add(h.Inout(name=name)) for name in ("VDD", "VSS", "VREF", "IBIAS"))
+    TRIM_R2, TRIM_R4 = code_ports(module, "TRIM_R2"), code_ports(module, "TRIM_R4")
+    VFB, VA, VB, VC, X = (module.add(h.Signal(name=name)) for name in ("VFB", "VA", "VB", "VC", "X"))
+    r2 = {name: module.add(h.Signal(name=f"R2{name[0]}_{name[1:]}")) for side in ("A", "B") for name in r2_taps(side)}
+    r4 = {name: module.add(h.Signal(name=f"R4_{name}")) for name in r4_taps(sizing)}
+
+    module.add(mirror(sizing)(VDD=VDD, VFB=VFB, D1=VA, D2=VB, D3=VREF, D4=IBIAS), name="mirror")
+    module.add(pair(sizing)(D1=VA, D2=VC, VSS=VSS), name="pair")
+    module.add(rnet(sizing)(VA=VA, VB=VB, VC=VC, VREF=VREF, VSS=VSS, **r2, **r4), name="rnet")
+    trims = {f"T_{bit}": TRIM_R2[bit] for bit in range(CODE_BITS)}
+    module.add(trim_r2(sizing)(VSS=VSS, **r2, **trims), name="trim_r2")
+    trims = {f"T_{bit}": TRIM_R4[bit] for bit in range(CODE_BITS)}
+    module.add(trim_r4(sizing)(VDD=VDD, VSS=VSS, **r4, **trims), name="trim_r4")
+    module.add(amp(sizing)(VDD=VDD, VSS=VSS, VA=VA, VB=VB, X=X, VFB=VFB), name="amp")
+    module.add(cc(sizing)(VFB=VFB, VDD=VDD), name="cc")
+    module.add(start(sizing)(VDD=VDD, VSS=VSS, VA=VA, VFB=VFB, X=X), name="start")
+    return module
+
+
 GENERATORS = {"solref_pair": pair, "solref_mirror": mirror, "solref_rnet": rnet, "solref_trim_r2": trim_r2,
-              "solref_trim_r4": trim_r4, "solref_vref": vref}
+              "solref_trim_r4": trim_r4, "solref_amp": amp, "solref_start": start, "solref_cc": cc, "solref_vref": vref}

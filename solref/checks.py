@@ -13,6 +13,9 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 HV_W = (0.35e-6, 10e-6)
 HV_L = (0.45e-6, 10e-6)
 HV = ("sg13_hv_nmos", "sg13_hv_pmos")
+CMIM_SIDE = (1.14e-6, 1000e-6)
+CMIM_AREA = 5625e-12
+CMIM = ("cap_cmim",)
 
 
 class CheckError(Exception):
@@ -30,6 +33,8 @@ def size_faults(circuits):
                 limits = {"w": MOS_W, "l": MOS_L}
             elif model in HV:
                 limits = {"w": HV_W, "l": HV_L}
+            elif model in CMIM:
+                limits = {"w": CMIM_SIDE, "l": CMIM_SIDE}
             else:
                 limits = {"w": (RESISTOR_W_MIN, float("inf"))} if model in RESISTORS else {}
             for key, (low, high) in limits.items():
@@ -37,15 +42,19 @@ def size_faults(circuits):
                     faults.append(f"{where}: {model} has no {key}")
                     continue
                 size = spice.value(device.values[key], where)
-                if not low <= size <= high:
+                if not low * (1 - 1e-9) <= size <= high * (1 + 1e-9):
                     faults.append(f"{where}: {key} = {device.values[key]} is {size * 1e6:.4g} um, outside {low * 1e6:g} to {high * 1e6:g} um")
+            if model in CMIM and {"w", "l"} <= set(device.values):
+                area = spice.value(device.values["w"], where) * spice.value(device.values["l"], where)
+                if area > CMIM_AREA * (1 + 1e-9):
+                    faults.append(f"{where}: a cap_cmim of {area * 1e12:.0f} um2, over the {CMIM_AREA * 1e12:g} um2 of rule MIM.g")
     return faults
 
 
 def check_sizes(path):
     circuits = spice.read(path)
-    if not any(device.model.lower() in MOS + HV + RESISTORS for circuit in circuits.values() for device in circuit.instances):
-        raise CheckError(f"{path}: no MOS or resistor device to check")
+    if not any(device.model.lower() in MOS + HV + RESISTORS + CMIM for circuit in circuits.values() for device in circuit.instances):
+        raise CheckError(f"{path}: no MOS, resistor or capacitor device to check")
     faults = size_faults(circuits)
     if faults:
         raise CheckError(f"{path}: " + "; ".join(faults))

@@ -109,9 +109,106 @@ def mos_nodes(statement, where):
     return plain[-1].lower(), dict(zip("dgsb", plain[:4]))
 
 
+def definitions(lines, where):
+    """Every subcircuit of the file but the top, by name, as its ports, its statements and whether it takes parameters."""
+    found, name = {}, None
+    for statement in statements(lines, 0, where):
+        keyword = statement.words[0].lower()
+        if keyword == ".subckt":
+            name = statement.words[1] if len(statement.words) > 1 and statement.words[1].lower() != TOP else None
+            if name:
+                header = statement.words[2:]
+                ports = [word for word in header if "=" not in word and word.lower() != "params:"]
+                found[name.lower()] = (ports, [], len(ports) != len(header))
+        elif keyword == ".ends":
+            name = None
+        elif name:
+            found[name.lower()][1].append(statement)
+    return found
+
+
+def drives(subcircuit, nodes, where):
+    """True where an instance with these nodes holds an amplifier output device."""
+    ports, body, _ = subcircuit
+    mapping = {port.upper(): node.upper() for port, node in zip(ports, nodes)}
+    for statement in body:
+        device = mos_nodes(statement, where)
+        if not device:
+            continue
+        nets = {terminal: mapping.get(net.upper(), "") for terminal, net in device[1].items()}
+        if (device[0], nets["g"]) in DRIVERS and OUTPUT in (nets["d"], nets["s"]):
+            return True
+    return False
+
+
+def inlined(lines, where):
+    """The lines with every instance in the top that holds an amplifier output device replaced by its devices.
+
+    A schematic keeps the amplifier in a subcircuit of its own, while an
+    extracted netlist is flat. Inner nets and devices take the instance's
+    name as a prefix.
+    """
+    start, end = section(lines, where)
+    subcircuits = definitions(lines, where)
+    changes = {}
+    for statement in statements(lines[:end], start, where)[1:]:
+        words = statement.words
+        plain = [word for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or not plain or plain[-1].lower() not in subcircuits:
+            continue
+        subcircuit = subcircuits[plain[-1].lower()]
+        if len(plain) - 1 != len(subcircuit[0]):
+            raise LoopError(f"{where}: line {statement.first + 1}: {words[0]} gives {len(plain) - 1} nodes to {plain[-1]}, "
+                            f"which has {len(subcircuit[0])}")
+        if not drives(subcircuit, plain[:-1], where):
+            continue
+        if len(plain) != len(words) - 1 or subcircuit[2]:
+            raise LoopError(f"{where}: line {statement.first + 1}: {words[0]} or its subcircuit {plain[-1]} carries parameters, "
+                            "which the loop tool does not carry into the devices it puts in its place")
+        prefix = words[0]
+        mapping = {port.upper(): node for port, node in zip(subcircuit[0], plain[:-1])}
+        inner = []
+        for device in subcircuit[1]:
+            name = device.words[0]
+            letter = name[0].lower()
+            parts = [word for word in device.words[1:] if "=" not in word]
+            values = [word for word in device.words[1:] if "=" in word]
+            if letter == "x":
+                nets, rest = parts[:-1], parts[-1:]
+            elif letter in "rcl" and len(parts) >= 3:
+                nets, rest = parts[:2], parts[2:]
+            else:
+                raise LoopError(f"{where}: {plain[-1]} holds {name}, which the loop tool can't put in place of {words[0]}")
+            nodes = [mapping.get(net.upper(), net if net == "0" else f"{prefix}_{net}") for net in nets]
+            renamed = f"{prefix}_{name[1:]}" if letter == "x" else f"{letter}{prefix}_{name[1:]}"
+            inner.append(" ".join([renamed, *nodes, *rest, *values]))
+        changes[statement.first] = (statement.last, "\n".join(inner), prefix)
+    if not changes:
+        return lines
+    # New names must not meet the top's own devices or nets
+    taken = {word.upper() for statement in statements(lines[:end], start, where) for word in statement.words}
+    for _, text, prefix in changes.values():
+        for line in text.split("\n"):
+            words = line.split()
+            fresh = [words[0]] + [word for word in words[1:] if word.upper().startswith(prefix.upper() + "_")]
+            clash = [word for word in fresh if word.upper() in taken]
+            if clash:
+                raise LoopError(f"{where}: {', '.join(clash)}, put in place of {prefix}, already stands in {TOP}")
+    result, index = [], 0
+    while index < len(lines):
+        if index in changes:
+            last, line, _ = changes[index]
+            result += line.split("\n")
+            index = last + 1
+        else:
+            result.append(lines[index])
+            index += 1
+    return result
+
+
 def open_loop(text, probed=(), where="netlist"):
     """solref_vref with the amplifier's drains on a net of their own, and that net, VFB and probed nets as ports."""
-    lines = text.split("\n")
+    lines = inlined(text.split("\n"), where)
     start, end = section(lines, where)
     found = statements(lines[:end], start, where)
     header, body = found[0], found[1:]
@@ -621,7 +718,7 @@ def sweep(conditions, values, layout, codes, resistors, cmim, work, kit, jobs=No
     sized = dataclasses.replace(values, cc_plates=plates, cc_w_um=side, cc_l_um=side)
     text = netlist_text(sized)
     opened = open_loop(text, PROBED, "generated netlist")
-    gates = gate_devices(text)
+    gates = gate_devices(opened.text)
     folder = Path(work) / f"cc_{plates}x{side:g}um"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "opened.spice"

@@ -28,10 +28,10 @@ GROUPS = (
     ("MP1", "mirror",    "solref_mirror", "mp1_", "VFB"),
     ("MP2", "mirror",    "solref_mirror", "mp2_", "VFB"),
     ("MP3", "mirror",    "solref_mirror", "mp3_", "VFB"),
-    ("MN3", "amplifier", "solref_vref",   "mn3_", "VB"),
-    ("MN4", "amplifier", "solref_vref",   "mn4_", "VA"),
-    ("MP5", "amplifier", "solref_vref",   "mp5_", "X"),
-    ("MP6", "amplifier", "solref_vref",   "mp6_", "X"),
+    ("MN3", "amplifier", "solref_amp",    "mn3_", "VB"),
+    ("MN4", "amplifier", "solref_amp",    "mn4_", "VA"),
+    ("MP5", "amplifier", "solref_amp",    "mp5_", "X"),
+    ("MP6", "amplifier", "solref_amp",    "mp6_", "X"),
 )
 INPUT = "MN3"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}

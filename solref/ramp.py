@@ -76,7 +76,7 @@ option temp = {celsius:g}
 dc vsup {start:g} {vdd:g} {step:g}
 let last = length(v(vref)) - 1
 let vref_end = v(vref)[last]
-let su_end = v(xdut.su)[last]
+let su_end = v(xdut.xstart.su)[last]
 let vdd_end = v(vdd)[last]
 echo "ramp_vref = $&vref_end"
 echo "ramp_su = $&su_end"
@@ -124,9 +124,9 @@ end
 
 SENSE = """\
 let last = length(v(vref)) - 1
-let drain = v.xdut.vms1#branch[last]
+let drain = v.xdut.xstart.vms1#branch[last]
 let diode = v.xdut.vdiode#branch[last]
-let gate = v(xdut.su)[last]
+let gate = v(xdut.xstart.su)[last]
 echo "ms1_a = $&drain"
 echo "diode_a = $&diode"
 echo "su_v = $&gate"
@@ -141,44 +141,48 @@ class RampError(model.ModelError):
 # Netlist copies
 # ---------------------------------------------------------------------------
 
-def reference_body(text):
+def subcircuit_body(text, name):
     try:
-        return spice.span(text, "solref_vref")
+        return spice.span(text, name)
     except spice.NetlistError as error:
         raise RampError(str(error)) from None
 
 
 def with_offset(text, offset, inputs):
     """The netlist with a source in series with every MN3 gate, so that the amplifier sees VB plus the offset."""
-    body = reference_body(text)
+    body = subcircuit_body(text, "solref_amp")
     changed, count = spice.moved_gates(body[0], "mn3_", "VB", "VB_OFFSET")
     if count != inputs:
-        raise RampError(f"found {count} MN3 gates on VB in solref_vref, expected {inputs}")
+        raise RampError(f"found {count} MN3 gates on VB in solref_amp, expected {inputs}")
     changed = spice.after_header(changed, f"voffset VB_OFFSET VB {offset:.6g}\n")
     return text[:body.start()] + changed + text[body.end():]
 
 
 def sensed(text):
-    """The netlist with 0 V sources into MS1's drain (vms1) and into M1 (vdiode)."""
-    body = reference_body(text)
+    """The netlist with 0 V sources into MS1's drain (vms1, in solref_start) and into M1 (vdiode, in solref_vref)."""
+    body = subcircuit_body(text, "solref_start")
     changed, drains = re.subn(r"(?im)^(xms1_\d+\n\+\s*)VFB(\s)", r"\1MS1_DRAIN\2", body[0])
     if drains != 1:
-        raise RampError(f"found {drains} MS1 drains on VFB in solref_vref, expected 1")
-    changed, pairs = re.subn(r"(?im)^(xpair\n\+\s*)VA(\s)", r"\1PAIR_VA\2", changed)
+        raise RampError(f"found {drains} MS1 drains on VFB in solref_start, expected 1")
+    changed = spice.after_header(changed, "vms1 VFB MS1_DRAIN 0\n")
+    text = text[:body.start()] + changed + text[body.end():]
+
+    body = subcircuit_body(text, "solref_vref")
+    changed, pairs = re.subn(r"(?im)^(xpair\n\+\s*)VA(\s)", r"\1PAIR_VA\2", body[0])
     if pairs != 1:
         raise RampError(f"found {pairs} diode pairs on VA in solref_vref, expected 1")
-    changed = spice.after_header(changed, "vms1 VFB MS1_DRAIN 0\nvdiode VA PAIR_VA 0\n")
+    changed = spice.after_header(changed, "vdiode VA PAIR_VA 0\n")
     return text[:body.start()] + changed + text[body.end():]
 
 
 def without(text, stacks, devices):
-    """The netlist with the named stacks (ms1, msb) taken out, each of the given number of devices."""
-    body = reference_body(text)
+    """The netlist with the named stacks (ms1, msb) taken out of solref_start, each of the given number of devices."""
+    body = subcircuit_body(text, "solref_start")
     changed = body[0]
     for stack in stacks:
         changed, count = re.subn(rf"(?im)^x{stack}_\d+\n(?:\+[^\n]*\n)+", "", changed)
         if count != devices:
-            raise RampError(f"found {count} {stack.upper()} devices in solref_vref, expected {devices}")
+            raise RampError(f"found {count} {stack.upper()} devices in solref_start, expected {devices}")
     return text[:body.start()] + changed + text[body.end():]
 
 

@@ -69,9 +69,20 @@ def reduced(path, top="solref_vref"):
     return others, runs
 
 
+# Cells that took their devices out of solref_vref, each device keeping its name
+MOVED_INTO = ("xamp.", "xcc.", "xstart.")
+
+
+def plain_name(name):
+    for prefix in MOVED_INTO:
+        if name.startswith(prefix):
+            return name[len(prefix):]
+    return name
+
+
 def net_map(before, after):
     """Nets of the old circuit named as in the new one, through the devices that keep their names."""
-    named = {device.name: device for device in after}
+    named = {plain_name(device.name): device for device in after}
     if set(named) != {device.name for device in before}:
         missing = sorted({device.name for device in before} ^ set(named))
         raise Mismatch(f"the non-resistor devices differ: {missing[:6]}")

@@ -142,8 +142,9 @@ def renumbered(text):
 
 
 def test_renumbered_copy_opens_at_the_same_devices(schematic):
-    plain = loop.open_loop(schematic)
-    copy, names = renumbered(schematic)
+    flat = "\n".join(loop.inlined(schematic.split("\n"), "netlist"))
+    plain = loop.open_loop(flat)
+    copy, names = renumbered(flat)
     moved = loop.open_loop(copy)
     assert {(names[name], kind, terminal) for name, kind, terminal in plain.moved} == set(moved.moved)
     assert [kind for _, kind, _ in plain.moved] == ["sg13_lv_pmos", "sg13_lv_nmos"]
@@ -152,9 +153,11 @@ def test_renumbered_copy_opens_at_the_same_devices(schematic):
 
 def test_opened_schematic_moves_only_the_two_drains(schematic):
     opened = loop.open_loop(schematic, loop.PROBED)
-    assert {name for name, _, _ in opened.moved} == {"xmp6_2", "xmn4_0_3"}
-    assert re.search(r"(?m)^xmp6_2 LOOP_AMP X mp6_2 VDD sg13_lv_pmos w=7u", opened.text)
-    assert re.search(r"(?m)^xmn4_0_3 LOOP_AMP VA mn4_0_3 VSS sg13_lv_nmos", opened.text)
+    assert {name for name, _, _ in opened.moved} == {"xamp_mp6_2", "xamp_mn4_0_3"}
+    assert re.search(r"(?m)^xamp_mp6_2 LOOP_AMP X xamp_mp6_2 VDD sg13_lv_pmos w=7u", opened.text)
+    assert re.search(r"(?m)^xamp_mn4_0_3 LOOP_AMP VA xamp_mn4_0_3 VSS sg13_lv_nmos", opened.text)
+    # the amplifier's instance gives way to its devices
+    assert not re.search(r"(?m)^xamp\n", opened.text)
     # the mirror, MS1 and CC stay on VFB
     assert re.search(r"(?m)^xms1_\d+\n\+ VFB SU", opened.text)
     assert re.search(r"(?m)^xcc_0\n\+ VFB VDD", opened.text)
@@ -301,3 +304,57 @@ def test_zero_from_gm_matches_the_node_impedances(typical_row):
     """The zero from 1/gm1, 1/gm2 and the resistor model against f_X (Z_B/Z_A - 1) from the impedances of VA and VB."""
     assert typical_row.zero == pytest.approx(typical_row.f_x * (typical_row.z_b / typical_row.z_a - 1), rel=0.03)
     assert 0 < typical_row.zero < typical_row.f_x
+
+
+# ---------------------------------------------------------------------------
+# Amplifier in a subcircuit
+# ---------------------------------------------------------------------------
+
+AMPLIFIER = """\
+.SUBCKT solref_amp VDD VSS VA VB X VFB
+xmn4_0 VFB VA n1 VSS sg13_lv_nmos w=0.7u l=10u ng=1 m=1
+xmn4_1 n1 VA VSS VSS sg13_lv_nmos w=0.7u l=10u ng=1 m=1
+xmp6_0 VFB X VDD VDD sg13_lv_pmos w=7u l=10u ng=1 m=1
+{extra}
+.ENDS
+.SUBCKT solref_vref VDD VSS VREF IBIAS
+{top}
+xamp VDD VSS VA VB X VFB {instance}
+.ENDS
+"""
+
+
+def amplifier(extra="", top="", instance="solref_amp"):
+    return AMPLIFIER.format(extra=extra, top=top, instance=instance)
+
+
+def test_inlined_capacitor_keeps_its_letter_and_ground():
+    opened = loop.open_loop(amplifier(extra="cw0 X 0 10f\nrw1 X n1 1k"))
+    assert re.search(r"(?m)^cxamp_w0 X 0 10f$", opened.text)
+    assert re.search(r"(?m)^rxamp_w1 X xamp_n1 1k$", opened.text)
+    assert re.search(r"(?m)^xamp_mn4_0 LOOP_AMP VA xamp_n1 VSS ", opened.text)
+
+
+@pytest.mark.parametrize("instance", ["solref_amp m=2", "solref_amp wn=2u"])
+def test_instance_parameters_are_refused(instance):
+    with pytest.raises(loop.LoopError, match="carries parameters"):
+        loop.open_loop(amplifier(instance=instance))
+
+
+def test_subcircuit_parameters_are_refused():
+    text = amplifier().replace(".SUBCKT solref_amp VDD VSS VA VB X VFB", ".SUBCKT solref_amp VDD VSS VA VB X VFB params: wn=1u")
+    with pytest.raises(loop.LoopError, match="carries parameters"):
+        loop.open_loop(text)
+
+
+@pytest.mark.parametrize("extra", [".param wq=1u", "vsense X n2 0", "dsub VSS X diode"])
+def test_element_that_cannot_be_inlined_is_refused(extra):
+    with pytest.raises(loop.LoopError, match="can't put in place"):
+        loop.open_loop(amplifier(extra=extra))
+
+
+@pytest.mark.parametrize("top", ["xamp_mn4_1 VFB VA VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1",
+                                 "rclash VA xamp_n1 1k"])
+def test_name_met_in_the_top_is_refused(top):
+    with pytest.raises(loop.LoopError, match="already stands"):
+        loop.open_loop(amplifier(top=top))

@@ -14,7 +14,8 @@ from solref import cells, checks, netlist, sizing, spice
 
 CELLS = list(cells.GENERATORS)
 OUTSIDE = ["nmos_w_below", "nmos_w_above", "nmos_l_below", "nmos_l_above",
-           "pmos_w_above", "pmos_l_below", "rhigh_w_below", "rppd_w_below", "bare_number", "no_width"]
+           "pmos_w_above", "pmos_l_below", "rhigh_w_below", "rppd_w_below", "bare_number", "no_width", "cmim_area_above",
+           "cmim_w_below"]
 
 
 # Emitted netlists

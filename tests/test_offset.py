@@ -62,7 +62,7 @@ def test_gate_source_moves_every_gate_of_the_group_alone(stand_in):
     groups = found(stand_in)
     changed = offset.with_gate(stand_in, groups["MP5"], 1e-3)
     assert changed.count("mp5_2 X_MP5 mp5_1 VDD") == 1 and changed.count("X X_MP5 mp5_2 VDD") == 1
-    assert "voffset_MP5 X_MP5 X 0.001\n" in offset.body(changed, "solref_vref")[0]
+    assert "voffset_MP5 X_MP5 X 0.001\n" in offset.body(changed, "solref_amp")[0]
     assert "xmp6_0\n+ VFB X VDD VDD" in changed
 
 

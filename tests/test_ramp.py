@@ -12,14 +12,20 @@ from solref import __main__ as command, characterise, model, ngspice, ramp, sizi
 
 FAKE = """\
 * fake reference
-.SUBCKT solref_vref
-+ VDD VSS VREF IBIAS TRIM_R2_0 TRIM_R2_1 TRIM_R2_2 TRIM_R2_3 TRIM_R4_0 TRIM_R4_1 TRIM_R4_2 TRIM_R4_3
+.SUBCKT solref_amp
++ VDD VSS VA VB X VFB
 xmn3_0_0
 + X VB VSS VSS
 + nokit_device
 xmn4_0_0
 + VFB VA VSS VSS
 + nokit_device
+.ENDS
+.SUBCKT solref_vref
++ VDD VSS VREF IBIAS TRIM_R2_0 TRIM_R2_1 TRIM_R2_2 TRIM_R2_3 TRIM_R4_0 TRIM_R4_1 TRIM_R4_2 TRIM_R4_3
+xamp
++ VDD VSS VA VB X VFB
++ solref_amp
 .ENDS
 """
 
@@ -69,32 +75,33 @@ def test_offset_moves_every_mn3_gate(netlist, sizes):
 def test_offset_raises_the_mn3_gate(netlist, sizes):
     text = ramp.with_offset(netlist, 0.01, sizes.input_parallel * sizes.input_series)
     assert re.search(r"(?m)^voffset VB_OFFSET VB 0\.01$", text)
-    body = re.search(r"(?ms)^\.SUBCKT solref_vref\n\+[^\n]*\n(voffset[^\n]*)", text)
-    assert body, "the source must follow the port lines of solref_vref"
+    body = re.search(r"(?ms)^\.SUBCKT solref_amp\n\+[^\n]*\n(voffset[^\n]*)", text)
+    assert body, "the source must follow the port lines of solref_amp"
 
 
 def test_offset_leaves_other_cells_alone(netlist, sizes):
     text = ramp.with_offset(netlist, -0.01, sizes.input_parallel * sizes.input_series)
-    before = netlist[:netlist.upper().index(".SUBCKT SOLREF_VREF")]
-    assert text.startswith(before)
+    before = netlist[:netlist.upper().index(".SUBCKT SOLREF_AMP")]
+    after = netlist[netlist.upper().index(".SUBCKT SOLREF_START"):]
+    assert text.startswith(before) and text.endswith(after)
 
 
-def test_offset_needs_the_reference(sizes):
-    with pytest.raises(ramp.RampError, match="no subcircuit solref_vref"):
+def test_offset_needs_the_amplifier(sizes):
+    with pytest.raises(ramp.RampError, match="no subcircuit solref_amp"):
         ramp.with_offset(".SUBCKT other A B\n.ENDS\n", 0.01, 16)
 
 
 def test_offset_counts_the_inputs(netlist, sizes):
     inputs = sizes.input_parallel * sizes.input_series
     missing = re.sub(r"(?m)^xmn3_0_0\n\+ (\S+) VB ", r"xmn3_0_0\n+ \1 VSS ", netlist)
-    with pytest.raises(ramp.RampError, match=f"found {inputs - 1} MN3 gates on VB in solref_vref, expected {inputs}"):
+    with pytest.raises(ramp.RampError, match=f"found {inputs - 1} MN3 gates on VB in solref_amp, expected {inputs}"):
         ramp.with_offset(missing, 0.01, inputs)
 
 
 @pytest.mark.parametrize("change", [-1, 1])
 def test_offset_needs_exactly_the_sized_count(netlist, sizes, change):
     inputs = sizes.input_parallel * sizes.input_series
-    with pytest.raises(ramp.RampError, match=f"found {inputs} MN3 gates on VB in solref_vref, expected {inputs + change}"):
+    with pytest.raises(ramp.RampError, match=f"found {inputs} MN3 gates on VB in solref_amp, expected {inputs + change}"):
         ramp.with_offset(netlist, 0.01, inputs + change)
 
 
@@ -241,11 +248,11 @@ def test_sensed_netlist_needs_the_drain(netlist):
 
 def test_stacks_removed_by_count(netlist, sizes):
     text = ramp.without(netlist, ("ms1", "msb"), sizes.switch_series)
-    body = ramp.reference_body(text)[0]
+    body = ramp.subcircuit_body(text, "solref_start")[0]
     assert not re.search(r"(?im)^xms[1b]_", body)
-    assert text[:text.index(body)] == netlist[:netlist.index(ramp.reference_body(netlist)[0])]
+    assert text[:text.index(body)] == netlist[:netlist.index(ramp.subcircuit_body(netlist, "solref_start")[0])]
     assert re.search(r"(?m)^xmsc\n", text) and re.search(r"(?m)^xmsn_0\n", text)
-    with pytest.raises(ramp.RampError, match=f"found {sizes.switch_series} MS1 devices in solref_vref, expected 5"):
+    with pytest.raises(ramp.RampError, match=f"found {sizes.switch_series} MS1 devices in solref_start, expected 5"):
         ramp.without(netlist, ("ms1",), 5)
 
 

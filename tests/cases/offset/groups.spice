@@ -44,8 +44,8 @@ xmp3_0
 
 .ENDS
 
-.SUBCKT solref_vref
-+ VDD VSS VREF
+.SUBCKT solref_amp
++ VDD VSS VA VB X VFB
 
 xmn3_0_0
 + X VB VSS VSS
@@ -76,6 +76,11 @@ xmp6_0
 + VFB X VDD VDD
 + sg13_lv_pmos
 + w=7u l=10u ng=1 m=1
+
+.ENDS
+
+.SUBCKT solref_vref
++ VDD VSS VREF
 
 xdec1_mn3
 + close_1 T_1 VSS VSS

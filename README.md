@@ -99,7 +99,7 @@ The loop tool takes the smallest plate on its 0.5 um grid that meets 0.15 f_X an
 
 With the 2.41 pF of the first sizes the loop had -2.6 deg at ss_cold_low and 0.6 deg at ff_cold_high_rhigh. At tt and -40 C the on state then rang by about 1 mV without decay after a 10 mV supply step, and a 10 us supply ramp from 0 V ended in a relaxation oscillation of VREF between 0.14 and 1.05 V, which the start-up restarted in every cycle (doc/design_review.rst, finding L1).
 
-The loop bench (`loop-bench`) opens the loop at the drains of MP6 and MN4, which it finds by their gates (X and VA) and drains (VFB), so that it also serves a netlist whose devices are renumbered. It measures by Middlebrook's double injection and prints pm_deg, ugf_hz and gain_db. The step bench (benches/step.sp) steps the supply by 50 mV up to and down from the corner's value and prints the larger peak-to-peak VREF over the last 100 us of 500 us (ring_mv). The startup bench (benches/startup.sp) finds the on state from a nodeset, ramps the supply from 0 V in 10 us and prints started (1 when the on state lies above 0.4 V and VREF at 2 ms lies within 1% of it) and t_settle_us. All three run the 27 C trim procedure first, as the ref bench does, measure at the run's temperature and print the supply of their operating point (supply_v). The startup bench integrates with gear and tightened tolerances, because the step size otherwise collapses at an inner node of the MP1 stack while the mirror is still off.
+The loop bench (`loop-bench`) opens the loop at the drains of MP6 and MN4, which it finds by their gates (X and VA) and drains (VFB), so that it also serves a netlist whose devices are renumbered. On the schematic, where MP6 and MN4 lie in the subcircuit solref_amp, it first puts that subcircuit's devices in place of its instance. It measures by Middlebrook's double injection and prints pm_deg, ugf_hz and gain_db. The step bench (benches/step.sp) steps the supply by 50 mV up to and down from the corner's value and prints the larger peak-to-peak VREF over the last 100 us of 500 us (ring_mv). The startup bench (benches/startup.sp) finds the on state from a nodeset, ramps the supply from 0 V in 10 us and prints started (1 when the on state lies above 0.4 V and VREF at 2 ms lies within 1% of it) and t_settle_us. All three run the 27 C trim procedure first, as the ref bench does, measure at the run's temperature and print the supply of their operating point (supply_v). The startup bench integrates with gear and tightened tolerances, because the step size otherwise collapses at an inner node of the MP1 stack while the mirror is still off.
 
 The start-up senses VA through two single devices of the diode unit (MSN) against two pull-ups: a long stack held on (MSP), which decides the zero-current state, and a mirror branch on VFB of half a core branch (MSM), so that the release point follows the core's current. Two inverters drive MS1, eight W 0.15 um, L 10 um devices in series from VFB to VSS, and an equal stack held off (MSB) balances MS1's leakage on node X. The table below gives the start-up figures on the schematic (`signoff sim signoff/solref.toml startup --schematic`, and `python -m solref ramp` for the slow-ramp study and MS1). The three slow-ramp cases that do not start are tt_rppd_up with +3 sigma of offset, whose on state sits at 0.390 V with R4 at its top code.
 
@@ -171,6 +171,8 @@ These test cases fail and stay in, marked as expected to fail, so that CI passes
 |---|---|
 | tests/test_trim.py, test_rule_reproduces_a_target_share_it_was_fitted_on | on synthetic dies the linear target share of the R2 rule lands more than one code from some fitted dies' best codes |
 
+Two misses found by the review of the layouts (doc/design_review.rst, section 17) have no test in CI, because only signoff's DRC shows them. solref_start fails V1.a for switch_series of 1 and for some other counts together (finding Q3), and the tool's reader accepts sizes at the edges of the kit's ranges that the layout scripts refuse or draw with DRC errors, among them unit lengths of 0.5 um, pair widths under 0.3 um and CC plates 2 um wide or less (finding Q8).
+
 The miss of the tool's seed 1008 over the tc row (doc/design_review.rst, finding V1) no longer stands in design/trim.json, because the seed's samples changed with the netlist's device order (finding N1), so its test now passes and gates CI.
 
 ## 9 Retargeting
@@ -186,19 +188,24 @@ The target VREF, the supply limit and preferred supply, the VGS2 floor and the s
 | amplifier or compensation sizes | `loop`, then `netlist` |
 | netlists | `trim`, then `offset`, then `loop` and `netlist`, then `ramp`, then `make layout`, then `make test` |
 
-A change of the netlist's device order is a netlist change too, although the circuit stays the same, because ngspice draws each device's mismatch in netlist order, so the samples of trim, offset and ramp and of the spec rows change with it (doc/design_review.rst, finding N1). The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 173999a with seven ngspice runs at once on 8 cores, passed in 19 minutes 53 seconds (124 minutes of processor time).
+A change of the netlist's device order is a netlist change too, although the circuit stays the same, because ngspice draws each device's mismatch in netlist order, so the samples of trim, offset and ramp and of the spec rows change with it (doc/design_review.rst, finding N1). The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 173999a with seven ngspice runs at once on 8 cores, passed in 19 minutes 53 seconds (124 minutes of processor time). It was not run again after the netlist gained its subcircuits (section 10). The steps from `trim` to `ramp` were run again on each new netlist instead, and on the second one, whose flattened device order is the same, they rewrote no design file but the netlist's SHA-256 and three last digits in design/ramp_report.txt.
 
 ## 10 Layout
 
-Each cell of the netlist has a KLayout script in layout/ that draws it with the kit's SG13_dev PCells, taking every size and count from design/sizing.toml, and `make layout` writes the GDS files into build/gds/. A script first reads design/sizing.toml through the sizing tool's own reader, so that it stops with exit code 2 and the same message on every value that the netlist command would refuse, and it draws nothing then. signoff judges every cell of its [library] alone in DRC, LVS and extraction. The table below gives the drawn cells and their areas from signoff's figures (`signoff run signoff/solref.toml --only drc,lvs,pex`, figures CELL.area_um2). solref_vref itself is not drawn yet.
+Each cell of the netlist has a KLayout script in layout/ that draws it with the kit's SG13_dev PCells, taking every size and count from design/sizing.toml, and `make layout` writes the GDS files into build/gds/. A script first reads design/sizing.toml through the sizing tool's own reader, so that it stops with exit code 2 and the same message on every value that the netlist command would refuse, and it draws nothing then. signoff judges every cell of its [library] alone in DRC, LVS and extraction. The table below gives the drawn cells and their areas from signoff's figures (`signoff run signoff/solref.toml --only drc,lvs,pex`, figures CELL.area_um2). solref_vref itself is not assembled yet, so the area row has no figure.
 
 | Cell | Contents | Size | Area |
 |---|---|---|---|
-| solref_pair | M1 and M2 in a 3 x 3 array of units with a dummy ring | 217.9 x 15.2 um | 3312 um2 |
+| solref_pair | M1 and M2 in a 3 x 3 array of units, each folded into two rows, with a dummy ring | 114.1 x 24.2 um | 2762 um2 |
 | solref_mirror | MP1 to MP4 interdigitated in one row | 95.5 x 18.2 um | 1734 um2 |
+| solref_amp | MN3 and MN4 in one row, MP5 and MP6 in one row in their own n-well, each pair in common-centroid order with a dummy at each end | 73.9 x 35.6 um | 2631 um2 |
+| solref_start | MSP, MSM, MSN, the two inverters, MS1 beside MSB, and MSC | 89.4 x 18.2 um | 1630 um2 |
+| solref_cc | the two CC plates in one row on one Metal5 sheet | 146.2 x 70.7 um | 10336 um2 |
 | solref_rnet | every resistor segment, in an rppd row, an rhigh row and a ladder row | 182.0 x 164.8 um | 29986 um2 |
 | solref_trim_r2 | the eight R2 switch groups | 39.6 x 17.8 um | 702 um2 |
 | solref_trim_r4 | the fifteen R4 switch groups and the thermometer decoder | 148.4 x 50.9 um | 7549 um2 |
+
+The cells add up to 57,330 um2, and to 46,994 um2 with CC laid over the resistor arrays, before any routing between them, against the 40,000 um2 of the area row (stretch). The resistor network alone takes 29,986 um2, of which its segments fill half.
 
 solref_rnet stands its segments upright at a pitch of 0.68 um, the least that rule Gat.b allows between the 0.5 um bodies (their Metal1 heads alone would allow 0.64 um). The rppd row holds R1, R2A and R2B (230 segments of 80 um), the rhigh row holds the rhigh parts of R2A and R2B and the fixed part of R4 (68 segments of 40 um), and the ladder row holds R4's fixed ladder units and its fifteen steps in chain order (89 units of 4 um). Every row has a dummy segment at each end on VSS, and a substrate-tie ring on VSS surrounds the cell. The second half of each matched row mirrors the first, so every run of segments (R1, the fixed part and each switched section of R2A and R2B, and the fixed part of R4) has its centroid at the row's centre. A run of odd count places its odd segment beside the centre, across from that of its partner (R2A against R2B), and the side of R2A's odd segments alternates from run to run, so that their shifts cancel. The table below gives each resistor's centroid against its row's centre, from the slot orders that layout/solref_rnet.py prints.
 
@@ -209,8 +216,12 @@ solref_rnet stands its segments upright at a pitch of 0.68 um, the least that ru
 
 Each run of segments is a serpentine joined on Metal1 where two of its segments stand side by side and otherwise through Metal2 stubs and Metal3 tracks in a band beside the heads. No metal lies over a resistor body, so Metal4 and Metal5 stay free for CC above the arrays. A track that leaves its row ends on a Metal2 trunk to the right of the rows. The port trunks pass over the tie ring to their pins on the top edge, in the order VA, VB, VC, VREF, A3 to A0, B3 to B0 and S1 to S15. The switch banks carry their tap pins on their bottom edges in the same order (A3 to B0 on solref_trim_r2, S1 to S15 on solref_trim_r4), so that they can be placed above the network.
 
-The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks. There the farthest N+ point lies 8.1 um from a substrate tie in the switches of solref_trim_r2, 7.2 um in those of solref_trim_r4 and 12.8 um in its decoder's NMOS row (a measurement of the GDS made for the review in doc/design_review.rst, section 15). The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts is the guard.
+solref_pair folds each unit's four series devices into two rows of two devices, joined at alternate ends on Metal1, so that the array of 5 x 5 units (the 3 x 3 of M1 and M2 and the dummy ring) is 114.1 by 24.2 um. Unfolded it was 217.9 by 15.2 um, 14.3 times longer than wide, and it is now 4.7 times. The script takes the fold from the divisors of the series count, the one that brings the array nearest to a square while the array's centre stays within 19 um of the tie ring, because the array holds no tie of its own (LU.b). Four rows of one device would have given 62.2 by 42.2 um with the centre about 20 um from the ring. The common centroid of M1 and M2 cancels a linear gradient in either direction as before. The fold halves the column pitch from 42.8 to 22.1 um while the row pitch grows from 2.4 to 4.2 um, so the M1 to M2 difference that an even quadratic gradient k r² leaves (0.75 k times the sum of the squared pitches) falls from 1380 k to 378 k um², 3.6 times less (doc/design_review.rst, finding P1).
+
+solref_amp turns its devices by 90 degrees and stands MN3 and MN4 in one row and MP5 and MP6 in another in their own n-well, each pair in the order AB BA AB BA, so that the two branches of a row share their centroid where the row holds an even number of pairs (the four input pairs) and stand a third of a pitch apart for an odd number above one (the three load pairs). solref_start places MS1 directly above MSB, both unturned and of one size, and folds MSP into two rows. solref_cc sets its two plates side by side on one Metal5 sheet on VDD and joins their top plates on TopMetal1 to VFB, so that the assembly can lay the row over the resistor arrays or beside them.
+
+The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks. There the farthest N+ point lies 8.1 um from a substrate tie in the switches of solref_trim_r2, 7.2 um in those of solref_trim_r4 and 12.8 um in its decoder's NMOS row (a measurement of the GDS made for the review in doc/design_review.rst, section 15). The transistor cells each stand inside their own substrate-tie ring, with a tie in every n-well, and the kit's DRC deck that signoff runs executes its LU.b rule on every cell and finds nothing. The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts and the kit's rule are the guard.
 
 The resistor area of design/solve_report.txt counts every drawn segment, the trim units that the drawn code shorts and two dummies a row, at the same pitch with 0.61 um of head at each end: 15,098 um2. signoff's 29,986 um2 for solref_rnet also holds the routing bands, the trunks and the ring, and about 110 by 30 um left free above the ladder row. The switch banks add 8,251 um2, which the area estimate of the architecture did not count (doc/design_review.rst, finding G1).
 
-The netlist before and after the resistor segments moved into solref_rnet flattens to the same devices and nets (tests/test_hierarchy.py). The ref bench on the schematic, run on both netlists with the same procedure (`signoff sim signoff/solref.toml ref --schematic` on commit 7acc513 and on the change), gives the same R2 and R4 codes at all eight corners, VREF within 0.01 mV and the box TC within 0.03 ppm/C. Its 40 mismatch samples differ, because ngspice draws each device's mismatch in netlist order, and the trim chain of section 9 was therefore run again on the new netlist (doc/design_review.rst, finding N1).
+The netlist before and after the resistor segments moved into solref_rnet flattens to the same devices and nets (tests/test_hierarchy.py). The ref bench on the schematic, run on both netlists with the same procedure (`signoff sim signoff/solref.toml ref --schematic` on commit 7acc513 and on the change), gives the same R2 and R4 codes at all eight corners, VREF within 0.01 mV and the box TC within 0.03 ppm/C. Its 40 mismatch samples differ, because ngspice draws each device's mismatch in netlist order, and the trim chain of section 9 was therefore run again on the new netlist (doc/design_review.rst, finding N1). The amplifier, CC and start-up then moved into subcircuits placed in the order of their devices, so the flattened netlist kept its order, and every row on the schematic gave the same figure to its last printed digit (`signoff run signoff/solref.toml --only spec` before and after).
