@@ -2,14 +2,12 @@
 # test_layout_amp.py : amplifier and compensation layouts for two sizings
 # ---------------------------------------------------------------------------
 
-import json
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
+
+from layouts import draw, project, read
 
 SMALL = "layout/amp_small.toml"
 PIN_LENGTH = 1.0
@@ -77,33 +75,6 @@ print("DRAWN " + json.dumps({"devices": devices, "plates": plates, "labels": lab
 '''
 
 
-def project(root, tmp_path, sizing_text):
-    """A copy of the layout scripts holding the given sizing."""
-    copy = tmp_path / "project"
-    (copy / "design").mkdir(parents=True)
-    shutil.copytree(root / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(root / "solref", copy / "solref", ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "design" / "sizing.toml").write_text(sizing_text)
-    return copy
-
-
-def draw(copy, cell):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    result = subprocess.run(["klayout", "-zz", "-r", str(copy / "layout" / f"{cell}.py")], capture_output=True, text=True,
-                            env=environment, timeout=600)
-    return result, copy / "build" / "gds" / f"{cell}.gds"
-
-
-def read(gds, tmp_path):
-    reader = tmp_path / "reader.py"
-    reader.write_text(READER)
-    result = subprocess.run(["klayout", "-zz", "-r", str(reader)], capture_output=True, text=True,
-                            env=dict(os.environ, GDS=str(gds)), timeout=300)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("DRAWN ")]
-    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
-    return json.loads(lines[0][len("DRAWN "):])
-
-
 @pytest.fixture(scope="module")
 def drawn(root, cases, tmp_path_factory):
     """Each cell drawn once a sizing, small or design, and read back."""
@@ -115,7 +86,7 @@ def drawn(root, cases, tmp_path_factory):
             tmp_path = tmp_path_factory.mktemp(f"{cell}_{case}")
             result, gds = draw(project(root, tmp_path, text), cell)
             assert result.returncode == 0, result.stdout + result.stderr
-            found[(cell, case)] = dict(read(gds, tmp_path), sizing=tomllib.loads(text))
+            found[(cell, case)] = dict(read(READER, gds, tmp_path), sizing=tomllib.loads(text))
         return found[(cell, case)]
     return get
 

@@ -3,13 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import collections
-import json
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
+
+import layouts
 
 SMALL = "layout/pair_small.toml"
 
@@ -35,26 +33,11 @@ print("DEVICES " + json.dumps({"devices": found, "width": box.width(), "height":
 
 
 def draw(root, tmp_path, sizing_text):
-    copy = tmp_path / "project"
-    (copy / "design").mkdir(parents=True)
-    ignore = shutil.ignore_patterns("__pycache__")
-    shutil.copytree(root / "layout", copy / "layout", ignore=ignore)
-    shutil.copytree(root / "solref", copy / "solref", ignore=ignore)
-    (copy / "design" / "sizing.toml").write_text(sizing_text)
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    result = subprocess.run(["klayout", "-zz", "-r", str(copy / "layout" / "solref_pair.py")], capture_output=True, text=True,
-                            env=environment, timeout=600)
-    return result, copy / "build" / "gds" / "solref_pair.gds"
+    return layouts.draw(layouts.project(root, tmp_path, sizing_text), "solref_pair")
 
 
 def read(gds, tmp_path):
-    reader = tmp_path / "reader.py"
-    reader.write_text(READER)
-    result = subprocess.run(["klayout", "-zz", "-r", str(reader)], capture_output=True, text=True,
-                            env=dict(os.environ, GDS=str(gds)), timeout=300)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("DEVICES ")]
-    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
-    return json.loads(lines[0][len("DEVICES "):])
+    return layouts.read(READER, gds, tmp_path, "DEVICES")
 
 
 def grid(output):

@@ -3,16 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import collections
-import json
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
 from solref import netlist, sizing
+
+from layouts import draw, project, read
 
 SMALL = "layout/start_small.toml"
 PIN_LENGTH = 0.5
@@ -94,33 +92,6 @@ print("DRAWN " + json.dumps({"gates": gates, "labels": labels, "untied": untied,
 '''
 
 
-def project(root, tmp_path, sizing_text):
-    """A copy of the layout scripts holding the given sizing."""
-    copy = tmp_path / "project"
-    (copy / "design").mkdir(parents=True)
-    shutil.copytree(root / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(root / "solref", copy / "solref", ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "design" / "sizing.toml").write_text(sizing_text)
-    return copy
-
-
-def draw(copy):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    result = subprocess.run(["klayout", "-zz", "-r", str(copy / "layout" / "solref_start.py")], capture_output=True,
-                            text=True, env=environment, timeout=600)
-    return result, copy / "build" / "gds" / "solref_start.gds"
-
-
-def read(gds, tmp_path):
-    reader = tmp_path / "reader.py"
-    reader.write_text(READER)
-    result = subprocess.run(["klayout", "-zz", "-r", str(reader)], capture_output=True, text=True,
-                            env=dict(os.environ, GDS=str(gds)), timeout=300)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("DRAWN ")]
-    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
-    return json.loads(lines[0][len("DRAWN "):])
-
-
 @pytest.fixture(scope="module")
 def drawn(root, cases, tmp_path_factory):
     """The cell drawn once a sizing, small or design, and read back."""
@@ -135,9 +106,9 @@ def drawn(root, cases, tmp_path_factory):
                 text = (root / "design" / "sizing.toml").read_text()
                 schematic = (root / "netlist" / "solref_start.spice").read_text()
             tmp_path = tmp_path_factory.mktemp(f"start_{case}")
-            result, gds = draw(project(root, tmp_path, text))
+            result, gds = draw(project(root, tmp_path, text), "solref_start")
             assert result.returncode == 0, result.stdout + result.stderr
-            found[case] = dict(read(gds, tmp_path), table=tomllib.loads(text), schematic=schematic)
+            found[case] = dict(read(READER, gds, tmp_path), table=tomllib.loads(text), schematic=schematic)
         return found[case]
     return get
 
@@ -312,7 +283,7 @@ BAD = [
 
 @pytest.mark.parametrize("table, key, change", BAD, ids=[f"{table}-{key}-{index}" for index, (table, key, _) in enumerate(BAD)])
 def test_a_bad_key_stops_the_script_before_any_gds(root, cases, tmp_path, table, key, change):
-    result, gds = draw(project(root, tmp_path, change((cases / SMALL).read_text())))
+    result, gds = draw(project(root, tmp_path, change((cases / SMALL).read_text())), "solref_start")
     assert result.returncode == 2, result.stdout + result.stderr
     assert f"[{table}]" in result.stderr and key in result.stderr
     assert not gds.exists()

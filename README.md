@@ -188,7 +188,7 @@ The target VREF, the supply limit and preferred supply, the VGS2 floor and the s
 | amplifier or compensation sizes | `loop`, then `netlist` |
 | netlists | `trim`, then `offset`, then `loop` and `netlist`, then `ramp`, then `make layout`, then `make test` |
 
-A change of the netlist's device order is a netlist change too, although the circuit stays the same, because ngspice draws each device's mismatch in netlist order, so the samples of trim, offset and ramp and of the spec rows change with it (doc/design_review.rst, finding N1). The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 173999a with seven ngspice runs at once on 8 cores, passed in 19 minutes 53 seconds (124 minutes of processor time). It was not run again after the netlist gained its subcircuits (section 10). The steps from `trim` to `ramp` were run again on each new netlist instead, and on the second one, whose flattened device order is the same, they rewrote no design file but the netlist's SHA-256 and three last digits in design/ramp_report.txt.
+A change of the netlist's device order is a netlist change too, although the circuit stays the same, because ngspice draws each device's mismatch in netlist order, so the samples of trim, offset and ramp and of the spec rows change with it (doc/design_review.rst, finding N1). The chain gives the same files when it is run again on the committed ones. Its mismatch runs use fixed seeds, its runs are read back in a fixed order, and the loop tool confirms that the next smaller CC fails (section 6), so no step depends on where an earlier run started. No committed file of the chain holds a run time. `make reproduce` clones the last commit into a temporary folder, runs every step of the chain there from `characterise` to `ramp` (trim and ramp with `--write-failing`), and fails when git then finds a changed or new file. It is not part of CI. Its last run, on commit 8bfea92 with seven ngspice runs at once on 8 cores while a CI run shared them, passed in 27 minutes 49 seconds (115 minutes of processor time). Before that run the steps from `trim` to `ramp` had been run again on each new netlist of section 10, and on the second one, whose flattened device order is the same, they rewrote no design file but the netlist's SHA-256 and three last digits in design/ramp_report.txt.
 
 ## 10 Layout
 
@@ -220,7 +220,7 @@ solref_pair folds each unit's four series devices into two rows of two devices, 
 
 solref_amp turns its devices by 90 degrees and stands MN3 and MN4 in one row and MP5 and MP6 in another in their own n-well, each pair in the order AB BA AB BA, so that the two branches of a row share their centroid where the row holds an even number of pairs (the four input pairs) and stand a third of a pitch apart for an odd number above one (the three load pairs). solref_start places MS1 directly above MSB, both unturned and of one size, and folds MSP into two rows. solref_cc sets its two plates side by side on one Metal5 sheet on VDD and joins their top plates on TopMetal1 to VFB, so that the assembly can lay the row over the resistor arrays or beside them.
 
-The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks. There the farthest N+ point lies 8.1 um from a substrate tie in the switches of solref_trim_r2, 7.2 um in those of solref_trim_r4 and 12.8 um in its decoder's NMOS row (a measurement of the GDS made for the review in doc/design_review.rst, section 15). The transistor cells each stand inside their own substrate-tie ring, with a tie in every n-well, and the kit's DRC deck that signoff runs executes its LU.b rule on every cell and finds nothing. The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts and the kit's rule are the guard.
+The switch banks draw each group of parallel switches as one sg13_hv_nmos PCell with one finger a switch, under one ThickGateOx shape a bank. solref_trim_r4 places the decoder gate of step k in the column of its switch group, with its NMOS row above a substrate-tie row and its PMOS row in one n-well with its own tie row. The network holds no active area, so rule LU.b (every N+ area within 20 um of a substrate tie) bears only on the switch banks. There the farthest N+ point lies 8.1 um from a substrate tie in the switches of solref_trim_r2, 7.2 um in those of solref_trim_r4 and 12.8 um in its decoder's NMOS row (a measurement of the GDS made for the review in doc/design_review.rst, section 15). Every transistor cell with NMOS stands inside its own substrate-tie ring, every n-well holds its own tie, and the kit's DRC deck that signoff runs executes its LU.b rule on every cell and finds nothing. The project's own LU.b measurement is not written yet (signoff/pending, rules:lu_b), so until then the tie pitch of the scripts and the kit's rule are the guard.
 
 The resistor area of design/solve_report.txt counts every drawn segment, the trim units that the drawn code shorts and two dummies a row, at the same pitch with 0.61 um of head at each end: 15,098 um2. signoff's 29,986 um2 for solref_rnet also holds the routing bands, the trunks and the ring, and about 110 by 30 um left free above the ladder row. The switch banks add 8,251 um2, which the area estimate of the architecture did not count (doc/design_review.rst, finding G1).
 
