@@ -835,3 +835,23 @@ The layouts of section 16 and the tools' handling of the new subcircuits were gi
      - Not fixed. The tool's reader and the scripts' limits still differ at the edges of the kit's ranges. The design's sizes lie far from them.
      - Listed as a miss in README section 8.
 
+
+18 Spread at the other corners and the load on VREF
+===================================================
+
+The row below gives two faults of the documents that a run of the extracted cells at the other corners showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The spread rows, stated as met, miss at ff_hot_low, ff_hot_high, ss_cold_low and ss_hot_low_rlow, and VREF's output resistance went unstated.
+     - high
+     - README section 5 and signoff/pending state both.
+     - Open in solref-open:trim.

@@ -55,7 +55,7 @@ The TRIM inputs are static CMOS levels. The R4 decoder is built of thin-oxide ga
 
 ## 5 Trim procedure
 
-At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the bias tap current. From these the rule of design/trim.json gives the code whose R2 share is nearest a fitted target. At the pins an amplifier offset looks like a process shift, so a target whose position on the codes lies within the band that the offset alone spreads it over gives the drawn code 8. R4 is then searched for the code whose VREF is closest to 0.500 V. Where that search ends on code 15 and the nearest code lies above 8, or on code 0 and the nearest lies below, the nearest code is set and R4 searched again. `python -m solref trim` fits the target on the eight signoff corners, the two resistor-type crossings and 40 mismatch samples of its own seeds, fits the band on its own seeds alone (their mean position and 2.5 sigma of it), and judges both on the 40 seeds of the signoff samples. It writes the procedure into benches/ref.sp, startup.sp and step.sp, whose runs carry it out through alter before they measure. The table below gives the tool's figures from its last run (design/trim_report.txt). The tool estimates each die's R4 code and VREF from its probe sweeps, while the ref bench measures them. design/trim_compare.txt compares the two sets of codes, which agree on 41 of 48 dies.
+At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the bias tap current. VREF is the top of R4, so its output resistance is about that of R4, and a DC load R_L lowers it by the fraction R4/(R4 + R_L). The tester reads it through a buffer or an input whose resistance is far above R4, and in use VREF drives MOS gates only. From these readings the rule of design/trim.json gives the code whose R2 share is nearest a fitted target. At the pins an amplifier offset looks like a process shift, so a target whose position on the codes lies within the band that the offset alone spreads it over gives the drawn code 8. R4 is then searched for the code whose VREF is closest to 0.500 V. Where that search ends on code 15 and the nearest code lies above 8, or on code 0 and the nearest lies below, the nearest code is set and R4 searched again. `python -m solref trim` fits the target on the eight signoff corners, the two resistor-type crossings and 40 mismatch samples of its own seeds, fits the band on its own seeds alone (their mean position and 2.5 sigma of it), and judges both on the 40 seeds of the signoff samples. It writes the procedure into benches/ref.sp, startup.sp and step.sp, whose runs carry it out through alter before they measure. The table below gives the tool's figures from its last run (design/trim_report.txt). The tool estimates each die's R4 code and VREF from its probe sweeps, while the ref bench measures them. design/trim_compare.txt compares the two sets of codes, which agree on 41 of 48 dies.
 
 | Quantity | Value |
 |---|---|
@@ -67,7 +67,7 @@ At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the b
 | Covered crossing, rhigh up and rppd down | 1.09 sigma of the 3 needed |
 | Covered crossing, rppd up and rhigh down | 0.97 sigma of the 3 needed |
 
-The ref bench over the signoff samples, which runs the same procedure, gives sigma/mean of 0.00336 at 27 C, 0.00424 at -40 C and 0.00409 at 125 C (`signoff run signoff/solref.toml --only spec`). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
+The ref bench over the 40 signoff samples, which signoff draws at tt and trims by the same procedure, gives sigma/mean of 0.00336 at 27 C, 0.00424 at -40 C and 0.00409 at 125 C (`signoff run signoff/solref.toml --only spec`). The spread rows are missed at ff_hot_low, ff_hot_high, ss_cold_low and ss_hot_low_rlow, because mismatch samples there need R4 codes past the ladder's ends, where the nominal die of ff_hot_low and ff_hot_high already takes code 15 and that of ss_cold_low code 1, or land on its 2.7 to 2.9% end steps (signoff/pending, row solref-open:trim). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
 
 `python -m solref trim-benchmark` runs the tool's procedure on the tt die and an ngspice sweep of all 256 code pairs there, each with VREF at 27 C and the box TC. Both give R2 code 8 and R4 code 8, and the sweep takes 29.6 times the ngspice seconds of the tool's runs, 820.7 s against 27.7 s (design/trim_benchmark.txt). The benchmark was run on the netlist before the resistor segments moved into solref_rnet, and it was not run again, because the tt die has no mismatch and the ref bench gives the same codes there on both netlists (section 10).
 
