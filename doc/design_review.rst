@@ -839,7 +839,7 @@ The layouts of section 16 and the tools' handling of the new subcircuits were gi
 18 Spread at the other corners and the load on VREF
 ===================================================
 
-The row below gives two faults of the documents that a run of the extracted cells at the other corners showed.
+The row below gives two faults of the documents, shown by runs of the extracted cells at the other corners and with loads on VREF.
 
 .. list-table::
    :header-rows: 1
@@ -854,4 +854,4 @@ The row below gives two faults of the documents that a run of the extracted cell
      - The spread rows, stated as met, miss at ff_hot_low, ff_hot_high, ss_cold_low and ss_hot_low_rlow, and VREF's output resistance went unstated.
      - high
      - README section 5 and signoff/pending state both.
-     - Open in solref-open:trim.
+     - The spread rows stay open in signoff/pending.

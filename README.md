@@ -67,7 +67,7 @@ At 27 C a tester measures VREF at R2 codes 4 and 12 with R4 at code 8, and the b
 | Covered crossing, rhigh up and rppd down | 1.09 sigma of the 3 needed |
 | Covered crossing, rppd up and rhigh down | 0.97 sigma of the 3 needed |
 
-The ref bench over the 40 signoff samples, which signoff draws at tt and trims by the same procedure, gives sigma/mean of 0.00336 at 27 C, 0.00424 at -40 C and 0.00409 at 125 C (`signoff run signoff/solref.toml --only spec`). The spread rows are missed at ff_hot_low, ff_hot_high, ss_cold_low and ss_hot_low_rlow, because mismatch samples there need R4 codes past the ladder's ends, where the nominal die of ff_hot_low and ff_hot_high already takes code 15 and that of ss_cold_low code 1, or land on its 2.7 to 2.9% end steps (signoff/pending, row solref-open:trim). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
+The ref bench over the 40 signoff samples, which signoff draws at tt and trims by the same procedure, gives sigma/mean of 0.00336 at 27 C, 0.00424 at -40 C and 0.00409 at 125 C (`signoff run signoff/solref.toml --only spec`). The spread rows are missed at ff_hot_low, ff_hot_high, ss_cold_low and ss_hot_low_rlow, because mismatch samples there need R4 codes past the ladder's ends or land on its 2.7 to 2.9% end steps, the faults of the ladder checks below (signoff/pending, row solref-open:trim). Before the band the rule spread the typical samples over R2 codes 7 to 9, and the three figures were 0.00504, 0.00593 and 0.00620 (doc/design_review.rst, finding O3). A die whose resistors have moved apart by more than about a third of the joint 3-sigma crossing lies outside the band and keeps the nearest code (finding B1).
 
 `python -m solref trim-benchmark` runs the tool's procedure on the tt die and an ngspice sweep of all 256 code pairs there, each with VREF at 27 C and the box TC. Both give R2 code 8 and R4 code 8, and the sweep takes 29.6 times the ngspice seconds of the tool's runs, 820.7 s against 27.7 s (design/trim_benchmark.txt). The benchmark was run on the netlist before the resistor segments moved into solref_rnet, and it was not run again, because the tt die has no mismatch and the ref bench gives the same codes there on both netlists (section 10).
 
